@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+"""Tulpix frame bench: calibration, then a 5 us frame of Poisson photons."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tulpix import bench, protocol  # noqa: E402
+from tulpix.measure import MeasurementError  # noqa: E402
+
+# one fixed pulse train for each mean current
+SEEDS = {2e-8: 2001, 1e-7: 1001, 2e-7: 2002, 6e-7: 6001}
+
+
+def main():
+    current = float(bench.environment("IIN"))
+    seed = SEEDS.get(current, 7)
+    pulses = protocol.frame_pulses(current, seed)
+    waves, cpu = bench.run("frame", protocol.frame_tracks(), pulses,
+                           protocol.FRAME_END + 10e-9)
+    gain, package, _ = protocol.calibrate(waves, pulses)
+    error, pumps, counted, injected = protocol.frame_error(waves, pulses, gain, package)
+
+    print(f"charge_error_pct = {abs(error):.4f}")
+    print(f"signed_error_pct = {error:.4f}")
+    print(f"pumps = {pumps}")
+    print(f"counted_fc = {counted * 1e15:.3f}")
+    print(f"injected_fc = {injected * 1e15:.3f}")
+    print(f"package_fc = {package * 1e15:.4f}")
+    print(f"gain_fc_per_v = {gain * 1e15:.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasurementError as error:
+        print(f"frame bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

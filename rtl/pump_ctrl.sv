@@ -1,0 +1,52 @@
+// Pump sequencer of the Tulpix channel.
+// The comparator is sampled by one flop on the pump clock, and the pump flop itself is the
+// second synchroniser stage, so `pump` is a glitch-free flop output 10 ns to 21 ns after a
+// comparator edge. A pump is held for three cycles and followed by two idle cycles, which
+// flush the pre-pump comparator level out of the first stage. `enable` only gates the start
+// of a pump, so a pump that has begun always completes.
+
+module pump_ctrl (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic enable,
+    input  logic comp,
+    output logic pump,
+    output logic pump_strobe
+);
+
+    logic       sample;
+    logic [1:0] count;
+    logic       idle;
+    logic       start;
+
+    assign idle  = !pump && (count == 2'd0);
+    assign start = sample && idle && enable;
+
+    // synchroniser and sequence
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sample      <= 1'b0;
+            pump        <= 1'b0;
+            count       <= 2'd0;
+            pump_strobe <= 1'b0;
+        end else begin
+            sample      <= comp;
+            pump_strobe <= start;
+            if (start) begin
+                pump  <= 1'b1;
+                count <= 2'd1;
+            end else if (pump) begin
+                // three cycles high, then one count of the two-cycle precharge
+                if (count == 2'd3) begin
+                    pump  <= 1'b0;
+                    count <= 2'd1;
+                end else begin
+                    count <= count + 2'd1;
+                end
+            end else if (count != 2'd0) begin
+                count <= count - 2'd1;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,1 @@
+"""Tulpix channel measurements over ngspice output."""

@@ -1,0 +1,85 @@
+"""Transient runs of the whole Tulpix channel for the command benches."""
+
+import os
+import subprocess
+import time as clock
+from pathlib import Path
+
+from .measure import MeasurementError, load_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+PROBES = ["out", "vth", "comp", "pump", "pump_strobe", "enable"]
+
+
+def environment(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None or value == "":
+        raise MeasurementError(f"SIGNOFF_{name} is not set")
+    return value
+
+
+def track(name, vdd, edges, resistance="1k"):
+    """A logic track from the bench: (time, level) pairs through a source resistance."""
+    points = ["0 0"] if edges[0][0] > 0 else []
+    level = 0.0
+    for time, value in edges:
+        points.append(f"{time:.4e} {level * vdd:.4f}")
+        points.append(f"{time + 0.5e-9:.4e} {value * vdd:.4f}")
+        level = value
+    return (f"v{name}_source {name}_s 0 pwl({' '.join(points)})\n"
+            f"r{name} {name}_s {name} {resistance}\n")
+
+
+def sensor_source(pulses):
+    times, currents = pulses.pwl()
+    lines = ["isignal in 0 pwl("]
+    for time, current in zip(times, currents):
+        lines.append(f"+ {time:.9e} {current:.6e}")
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+def run(name, tracks, pulses, stop, workdir=None):
+    """Simulate the channel with its bench tracks and sensor current; return the waveforms."""
+    workdir = Path(workdir or environment("DIR"))
+    header = environment("HEADER")
+    netlist = environment("NETLIST")
+    vdd = float(environment("VDD"))
+    kit = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+    deck = workdir / f"{name}.sp"
+    data = workdir / f"{name}.data"
+    text = [
+        f"* Tulpix {name} bench, corner {os.environ.get('SIGNOFF_CORNER', '')}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {kit}",
+        f".include {ROOT / 'spice/tulpix_channel.spice'}",
+        f".include {ROOT / 'spice/tulpix_wires.spice'}",
+        f".include {ROOT / 'benches/channel_supplies.spice'}",
+        "xchannel in out vref vth vp_in iref rst clk rst_n enable comp pump pump_strobe",
+        "+ vdda vssa vddd vssd tulpix_channel",
+        "".join(track(signal, vdd, edges) for signal, edges in tracks.items()),
+        sensor_source(pulses),
+        ".control",
+        "set num_threads=1",
+        f"save {' '.join(f'v({probe})' for probe in PROBES)}",
+        f"tran 0.1n {stop:.4e} 0 0.5n",
+        f"wrdata {data} {' '.join(f'v({probe})' for probe in PROBES)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    deck.write_text("\n".join(text) + "\n")
+    if data.exists():
+        data.unlink()
+    started = os.times()
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir,
+                            capture_output=True, text=True)
+    finished = os.times()
+    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice failed on {deck} (exit {result.returncode})")
+    cpu = (finished.children_user - started.children_user
+           + finished.children_system - started.children_system)
+    return load_wrdata(data, PROBES), cpu

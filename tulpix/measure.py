@@ -1,0 +1,129 @@
+"""Figures of the Tulpix channel from transient waveforms."""
+
+import numpy as np
+
+LINEAR_LOW = 0.4
+LINEAR_HIGH = 0.7
+
+
+class MeasurementError(Exception):
+    """A waveform that cannot give the figure asked for."""
+
+
+def load_wrdata(path, names):
+    """Read an ngspice wrdata file whose vectors are `names`, all on one time scale."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
+        raise MeasurementError(f"{path} has {table.shape} values, not {len(names)} vectors")
+    time = table[:, 0]
+    for column in range(0, table.shape[1], 2):
+        if not np.array_equal(table[:, column], time):
+            raise MeasurementError(f"{path}: the vectors are not on one time scale")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time does not increase or a value is not finite")
+    waves = {"time": time}
+    for index, name in enumerate(names):
+        waves[name] = table[:, 2 * index + 1]
+    return waves
+
+
+def window(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two points between {start:g} s and {stop:g} s")
+    return time[inside], values[inside]
+
+
+def line_fit(time, values, start, stop):
+    """Slope and intercept of a straight line through a window."""
+    inside_time, inside_values = window(time, values, start, stop)
+    slope, intercept = np.polyfit(inside_time, inside_values, 1)
+    return slope, intercept
+
+
+def step(time, values, before, after, at):
+    """Output step at time `at` between two settled windows, drift removed.
+
+    The drift (leakage) is taken from the settled window after the step, which is
+    the longer one, and extended back over the step.
+    """
+    slope, intercept = line_fit(time, values, *after)
+    settled_after = slope * at + intercept
+    before_time, before_values = window(time, values, *before)
+    settled_before = np.mean(before_values - slope * (before_time - at))
+    return settled_after - settled_before
+
+
+def check_linear(time, values, start, stop, low=LINEAR_LOW, high=LINEAR_HIGH):
+    """Refuse a calibration whose output left the linear range."""
+    _, inside = window(time, values, start, stop)
+    if inside.min() < low or inside.max() > high:
+        raise MeasurementError(
+            f"output left {low} V to {high} V ({inside.min():.3f} V to {inside.max():.3f} V)"
+            f" between {start * 1e9:.0f} ns and {stop * 1e9:.0f} ns")
+
+
+def rising_edges(time, values, threshold):
+    """Times at which a waveform rises through a threshold, interpolated."""
+    above = values > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def count_edges(time, values, threshold, start, stop):
+    edges = rising_edges(time, values, threshold)
+    return int(np.count_nonzero((edges > start) & (edges <= stop)))
+
+
+def residual_gain(charge, output_step):
+    """Residual gain G in C/V from a positive test charge and its output step."""
+    if charge <= 0:
+        raise MeasurementError("the test charge must be positive")
+    if output_step <= 0:
+        raise MeasurementError(f"a positive test charge gave an output step of {output_step:g} V")
+    return charge / output_step
+
+
+def package(gain, injected, output_step):
+    """Charge of one pump from an injection that drew exactly one pump.
+
+    The output moves by the injected charge less the package, so the package is the
+    injected charge less G times the settled output step.
+    """
+    return injected - gain * output_step
+
+
+def counted_charge(pumps, package_charge, gain, residual_step):
+    return pumps * package_charge + gain * residual_step
+
+
+def error_pct(counted, injected):
+    if injected <= 0:
+        raise MeasurementError("no charge was injected")
+    return 100.0 * (counted - injected) / injected
+
+
+def settling_time(time, values, start, tolerance, final_window):
+    """Time after `start` at which the output stays within `tolerance` of its final line."""
+    slope, intercept = line_fit(time, values, *final_window)
+    inside = (time >= start) & (time <= final_window[1])
+    error = np.abs(values[inside] - (slope * time[inside] + intercept))
+    outside = np.nonzero(error > tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= len(error):
+        raise MeasurementError("the output never settled inside its window")
+    return float(time[inside][last + 1] - start)
+
+
+def worst(values):
+    """Largest of several figures, refusing an empty or unfinished list."""
+    values = list(values)
+    if not values or not all(np.isfinite(values)):
+        raise MeasurementError("no figure, or one that is not finite")
+    return max(values)
