@@ -8,9 +8,9 @@ T {bias mirror} -40 -120 0 0 0.4 0.4 {}
 T {ibias diode, 2 uA from the bias block, LVT so vdda - 0.9 V leaves the bias NMOS saturated} -160 60 0 0 0.2 0.2 {}
 T {tail 8 uA, four diode copies, LVT for tail headroom at 1.62 V} 340 -60 0 0 0.2 0.2 {}
 T {input pair} 160 200 0 0 0.4 0.4 {}
-T {LVT for headroom at 1.62 V, W=3 L=0.5 keeps the CSA load under 10 fF} 100 380 0 0 0.2 0.2 {}
+T {LVT for headroom at 1.62 V, 8 um2 each for 6 mV of trip offset without trim} 100 380 0 0 0.2 0.2 {}
 T {wells on the tail node to avoid body effect} 100 410 0 0 0.2 0.2 {}
-T {mirror load, small to keep the first node fast} 160 700 0 0 0.2 0.2 {}
+T {mirror load, L=1 for matching, W=2 keeps the first node fast} 160 700 0 0 0.2 0.2 {}
 T {second stage} 760 -120 0 0 0.4 0.4 {}
 T {4 uA source, two diode copies} 840 -60 0 0 0.2 0.2 {}
 T {same as the load device, so it carries 4 uA at balance} 840 660 0 0 0.2 0.2 {}
@@ -28,23 +28,23 @@ C {lab_pin.sym} 320 -30 0 1 {name=l6 lab=vdda}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdda}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=M3 L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 300 0 0 {name=M3 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 300 0 0 {name=l9 lab=inp}
 C {lab_pin.sym} 220 270 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 220 330 0 1 {name=l11 lab=first}
 C {lab_pin.sym} 220 300 0 1 {name=l12 lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 300 0 0 {name=M4 L=0.5 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 300 0 0 {name=M4 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 300 0 0 {name=l13 lab=inn}
 C {lab_pin.sym} 520 270 0 1 {name=l14 lab=tail}
 C {lab_pin.sym} 520 330 0 1 {name=l15 lab=mirror}
 C {lab_pin.sym} 520 300 0 1 {name=l16 lab=tail}
 
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M5 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M5 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 600 0 0 {name=l17 lab=mirror}
 C {lab_pin.sym} 220 570 0 1 {name=l18 lab=first}
 C {lab_pin.sym} 220 630 0 1 {name=l19 lab=vssa}
 C {lab_pin.sym} 220 600 0 1 {name=l20 lab=vssa}
-C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=M6 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 600 0 0 {name=M6 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 600 0 0 {name=l21 lab=mirror}
 C {lab_pin.sym} 520 570 0 1 {name=l22 lab=mirror}
 C {lab_pin.sym} 520 630 0 1 {name=l23 lab=vssa}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l25 lab=ibias}
 C {lab_pin.sym} 820 -30 0 1 {name=l26 lab=vdda}
 C {lab_pin.sym} 820 30 0 1 {name=l27 lab=second}
 C {lab_pin.sym} 820 0 0 1 {name=l28 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M8 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M8 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 600 0 0 {name=l29 lab=first}
 C {lab_pin.sym} 820 570 0 1 {name=l30 lab=second}
 C {lab_pin.sym} 820 630 0 1 {name=l31 lab=vssa}
