@@ -21,9 +21,13 @@ def environment(name):
 
 def track(name, vdd, edges, resistance="1k"):
     """A logic track from the bench: (time, level) pairs through a source resistance."""
-    points = ["0 0"] if edges[0][0] > 0 else []
-    level = 0.0
+    # a track that starts asserted holds its level in the operating point, so a CSA in
+    # reset starts from a defined input instead of a floating one
+    level = float(edges[0][1]) if edges[0][0] <= 0 else 0.0
+    points = [f"0 {level * vdd:.4f}"]
     for time, value in edges:
+        if time <= 0:
+            continue
         points.append(f"{time:.4e} {level * vdd:.4f}")
         points.append(f"{time + 0.5e-9:.4e} {value * vdd:.4f}")
         level = value

@@ -1,0 +1,112 @@
+* noise: CSA residual charge noise, two samples 5 us apart
+
+* supplies and references
+vsupply supply 0 {vdd}
+rsupply supply vdda 1
+vground vssa 0 0
+vreference reference_source 0 0.5
+rreference reference_source vref 1k
+creference vref 0 1n
+vthreshold threshold_source 0 0.6
+rthreshold threshold_source vth 1k
+vpump_ref pump_ref_source 0 1.2
+rpump_ref pump_ref_source vp 1k
+vpump pump_source 0 0
+rpump pump_source pump 1k
+vreset reset_source 0 0
+rreset reset_source rst 1k
+
+* bias outputs, 2 uA sinks
+ibias_csa ibias vssa 2u
+rbias_csa ibias vssa 100meg
+ibias_cmp ibias_cmp vssa 2u
+rbias_cmp ibias_cmp vssa 100meg
+
+* CSA with reset open and a 1 GOhm DC path across C_f, no leakage
+xcsa in out vref rst ibias vdda vssa csa
+rfeedback in out 1g
+csensor in 0 450f
+xpump pump vp in vdda vssa pump
+itest 0 in dc 0 ac 1
+
+* output load: wire, comparator, one gate on the comparator output
+cwire out 0 15f
+xcmp out vth cmp_out ibias_cmp vdda vssa comparator
+xgate_p gate_out cmp_out vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xgate_n gate_out cmp_out vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0
+
+* comparator copy for its trip point and bandwidth
+* It has its own supply so that its noise at the trip point stays out of the CSA output.
+vsupply_probe supply_probe 0 {vdd}
+rhalf_top supply_probe half 1meg
+rhalf_bottom half 0 1meg
+vprobe probe 0 dc 0.6 ac 1
+vthreshold_probe threshold_probe 0 0.6
+ibias_probe ibias_probe 0 2u
+rbias_probe ibias_probe 0 100meg
+xcmp_probe probe threshold_probe probe_out ibias_probe supply_probe vssa comparator
+xprobe_gate_p probe_gate probe_out supply_probe supply_probe sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xprobe_gate_n probe_gate probe_out vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0
+
+.control
+set num_threads=1
+
+* comparator trip point, coarse then fine
+dc vprobe 0.5 0.7 0.2m
+meas dc trip_coarse_v when v(probe_out)=v(half)
+let low = trip_coarse_v - 0.4m
+let high = trip_coarse_v + 0.4m
+dc vprobe $&low $&high 1u
+meas dc trip_v when v(probe_out)=v(half)
+set comparator_trip_v = "$&trip_v"
+
+* comparator unity-gain frequency at its trip point
+alter vprobe dc = $&trip_v
+ac dec 20 1k 100g
+meas ac unity_hz when vdb(probe_out)=0
+set limit = "$&unity_hz"
+let limit_mhz = unity_hz/1e6
+set integration_limit_mhz = "$&limit_mhz"
+
+* residual gain from a 100 kHz input current
+ac lin 1 100k 100k
+let gain = 1e15/(2*pi*100e3*mag(v(out)))
+set gain_fc_per_v = "$&gain"
+
+* output noise, with one summary for the contributions
+noise v(out) itest dec 50 100 $limit 1
+let feedback_resistor = onoise_total_rfeedback
+let devices = onoise_total^2 - feedback_resistor^2
+set contributions_ok = 0
+if feedback_resistor > 0 & devices > 0
+  set contributions_ok = 1
+end
+set feedback_resistor_v = "$&feedback_resistor"
+setplot previous
+
+* two-sample weighting, integrated exactly over each interval
+let frequency_points = frequency
+let psd = onoise_spectrum^2
+let separation = 5e-6
+let points = length(frequency_points)
+let weighted = 0
+let k = 1
+while k < points
+  let f1 = frequency_points[k-1]
+  let f2 = frequency_points[k]
+  let weight = 2*(f2 - f1) - (sin(2*pi*f2*separation) - sin(2*pi*f1*separation))/(pi*separation)
+  let weighted = weighted + 0.5*(psd[k-1] + psd[k])*weight
+  let k = k + 1
+end
+let charge = $gain_fc_per_v*sqrt(weighted)
+
+echo "comparator_trip_v = $comparator_trip_v"
+echo "integration_limit_mhz = $integration_limit_mhz"
+echo "gain_fc_per_v = $gain_fc_per_v"
+if $contributions_ok = 1 & weighted > 0
+  echo "charge_noise_fc = $&charge"
+else
+  echo "noise check failed: 1 GOhm gives $feedback_resistor_v V, or the devices give no noise"
+end
+.endc
+.end

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit was drawn, and twice more from the
+requirements alone. The table keeps every finding with its fix and the test or run that
+covers it. Severity is the reviewers'. Where the build departs from the plan, the reason is
+given under Departures.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A registered pump after a two-flop synchroniser starts three clock edges after a
+       comparator edge that just misses one (31 ns at ss), so the pump cycle reads 81 ns.
+     - serious
+     - The pump flop is the second synchroniser stage (D = first stage AND idle AND
+       enable).
+     - Latency checks at both clock phases in tests/rtl/pump_ctrl_tb.sv (10 ns to 20 ns
+       from a comparator edge, plus clock-to-output); pump_cycle row.
+   * - R2
+     - A pump_cycle bench with one fast injection at one fixed time measured one clock
+       phase and 15 times the rated slope.
+     - serious
+     - Ten one-package injections at 0.2 uA, 301 ns apart, walking through the clock
+       period. The largest cycle is the figure.
+     - benches/pump_cycle.py; pump_cycle row at ss_cold, -20 C and 70 C.
+   * - R3
+     - A pump with a plate reset to vref returned every package through vref, whose
+       source impedance then moved the output inside the settling window.
+     - serious
+     - Precharge-and-dump pump with C_X on VSSA, precharged from the reference buffer.
+       vref carries no current.
+     - vref through 10 kOhm and 1 pF in benches/channel_supplies.spice for every channel
+       bench; pump_cycle and counted_charge_typical rows.
+   * - R4
+     - A 4.5-package calibration burst clipped the CSA, so the residual gain read 14% to
+       26% high.
+     - serious
+     - Calibration in the linear range: a 10 fC test charge with pumping held off, then
+       single-package injections.
+     - tulpix/protocol.py refuses a calibration whose output leaves 0.4 V to 0.7 V;
+       test_clipped_calibration_step_is_refused.
+   * - R5
+     - Four pumps into an idle CSA drove its output below the floor, so the packages read
+       5% low.
+     - serious
+     - Each pump follows one package of input.
+     - package bench; the CSA is also reset before each injection (see Departures).
+   * - R6
+     - A fixed 200 fC in ten_packages is 8.5 packages at the slow corner, so a missed pump
+       could not be told.
+     - serious
+     - Ten of the instance's own packages, measured in the same run; absolute package
+       bounded by its own row.
+     - benches/ten_packages.py; ten_packages_slow and package_nominal rows.
+   * - R7
+     - Counted charge is conserved by any model, so model agreement at low rates cannot
+       see a wrong package or dead time.
+     - serious
+     - The model is also compared at 0.6 uA, above the maximum rate.
+     - Not built yet. The model stands in signoff/pending with the rule.
+   * - R8
+     - The residual is the difference of two samples, so the noise doubles in power, and
+       the .noise operating point had no DC path at the input.
+     - serious
+     - Two-sample weighting 4 sin^2(pi f 5 us), load-limited white noise, 1 GOhm across
+       C_f for the operating point.
+     - benches/noise.sp; csa_noise row.
+   * - R9
+     - The sign-off exceeded its CPU budget by 100 minutes.
+     - serious
+     - Three corners, three frame currents, a CPU table per bench.
+     - The CPU table below, from the benches' own cpu_s figures.
+   * - R10
+     - A free-running 12-bit count latch adds about 50 uW.
+     - minor
+     - Counter and latch behind sky130_fd_sc_hd__dlclkp clock gates.
+     - Not built yet (counter and latch are pending); channel_power row once they are.
+   * - R11
+     - At 0.2 uA the frame-end output reaches 0.92 V in 1.7% of frames.
+     - minor
+     - The CSA must be linear up to 0.95 V at ss and 1.62 V.
+     - csa_tb out_high_v at ss_cold; counted_charge at 0.2 uA.
+   * - R12
+     - Neither kT/C term was stated, and reset kT/C cancels only after settling.
+     - minor
+     - Baseline sample 100 ns after reset release; package kT/C in the datasheet.
+     - BASELINE in tulpix/protocol.py. The datasheet is not written yet (pending).
+   * - R13
+     - The residual gain taken from the signed pump step is negative, so a +5 fC residual
+       read as -5 fC.
+     - minor
+     - G comes from a positive test charge.
+     - test_frame_error_with_residuals_of_both_signs, test_gain_from_negative_step_is_refused.
+   * - R14
+     - A 2 mV PMOS pair offset needs 59 um^2 a device.
+     - minor
+     - Offset budgeted at 4 mV, carried into the package spread.
+     - package_sigma row.

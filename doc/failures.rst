@@ -1,0 +1,71 @@
+Design failures
+===============
+
+Each failure met while building the channel, with its cause and fix. Figures come from the
+schematic netlists unless a line says otherwise.
+
+Pump
+----
+
+Package low at first cut
+   A 3.3 um x 3.3 um MIM gave 18.0 fC at tt in pump_tb, because the switch junctions and
+   overlap add only about 1.4 fF to X, less than first estimated. The MIM is now 3.5 um x 3.5 um
+   (20.0 fC at tt, 23.1 fC at ss_cold, 17.2 fC at ff_hot).
+
+Comparator
+----------
+
+First cut too slow
+   The first stage idled at 1.22 V with about 22 fF on it, and the tail PMOS had only
+   0.22 V at 1.62 V, so the delay on a 2 mV/ns ramp was 11.7 ns at ss_cold. The tail and
+   second stage were split 8 uA and 4 uA and the PMOS mirrors made low-threshold.
+
+Second stage twice the load device
+   The second-stage NMOS was twice the mirror load while carrying the same 4 uA, which gave
+   4 mV to 8 mV of systematic offset and 2 ns to 4 ns more delay. It now equals the load.
+
+ibias pin too low
+   A regular pfet_01v8 diode (W=4, L=1) put the ibias pin 1.09 V (tt) to 1.18 V (ss) below
+   vdda, close to the bias block's saturation limit. A low-threshold W=2, L=2 diode puts it
+   0.6 V to 0.9 V below vdda.
+
+Trip offset of 23.5 mV sigma
+   Three of 30 mismatch samples of the package bench refused their calibration, because the
+   output fell to 0.398 V after a pump. The comparator fired 20 mV early: its input pair
+   (W=3, L=0.5) and its mirror load (W=0.5, L=0.5) gave a trip offset of 23.5 mV sigma over
+   30 samples of comparator_tb at tt. The pair is now W=16, L=0.5 and the load W=2, L=1,
+   which gives 6.3 mV sigma and a 9.0 ns delay at ss_cold. A larger load (W=4, L=1) gave
+   5.8 mV but 13 ns.
+
+Reference buffer
+----------------
+
+Regular PMOS threshold too high
+   With pfet_01v8 the input pair was pushed into triode at 1.2 V (32 mV offset). Every PMOS
+   in the buffer is now low-threshold.
+
+Short output PMOS
+   At L=0.35 the output PMOS pushed the output-side mirror device into triode (8.9 mV
+   offset). It is now L=1 with a W=4, L=8 mirror load.
+
+Pump sequencer
+--------------
+
+Power-up reset in the RTL testbench
+   The testbench first started with rst_n already low, so the asynchronous reset saw no edge
+   and the outputs stayed unknown until the first clock. The reset now starts unknown and
+   falls at time zero, as it does at power-up.
+
+Synthesised net named 0
+   Yosys names internal nets by number after renaming, and a net named 0 inside a SPICE
+   subcircuit is the global ground. The netlist writer now prefixes such names with n.
+
+Calibration
+-----------
+
+Package injections walked out of the linear range
+   With four single-package injections in a row, a package 12% off the injected 20 fC (the
+   MIM corners move the package and not the injected charge) walks the output by 35 mV to
+   40 mV a pump, out of 0.4 V to 0.7 V by the fourth pump at ss_cold and ff_hot. The
+   synthetic-waveform test of the calibration showed it. The CSA is now reset before each
+   injection.

@@ -1,0 +1,54 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {amplifier} -60 -140 0 0 0.3 0.3 {}
+C {csa_ota.sym} 0 0 0 0 {name=x1}
+C {lab_pin.sym} -80 -20 0 0 {name=l1 lab=vref}
+C {lab_pin.sym} -80 20 0 0 {name=l2 lab=in}
+C {lab_pin.sym} 80 0 0 1 {name=l3 lab=out}
+C {lab_pin.sym} -20 60 0 0 {name=l4 lab=ibias}
+C {lab_pin.sym} 0 -60 0 1 {name=l5 lab=vdda}
+C {lab_pin.sym} 20 60 0 1 {name=l6 lab=vssa}
+T {feedback and load} 240 -340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=C1 model=cap_mim_m3_1 W=6.9 L=6.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 -230 0 1 {name=l7 lab=in}
+C {lab_pin.sym} 300 -170 0 1 {name=l8 lab=out}
+T {C_f 100 fF, 10 mV a fC; top plate on the input} 340 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 -30 0 1 {name=l9 lab=out}
+C {lab_pin.sym} 300 30 0 1 {name=l10 lab=vssa}
+T {100 fF load, sets the noise bandwidth and the phase margin} 340 -50 0 0 0.2 0.2 {}
+T {reset} 240 160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M1 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 300 0 0 {name=l11 lab=rst}
+C {lab_pin.sym} 320 270 0 1 {name=l12 lab=out}
+C {lab_pin.sym} 320 330 0 1 {name=l13 lab=in}
+C {lab_pin.sym} 320 300 0 1 {name=l14 lab=vssa}
+T {L=0.5 for low leakage when open} 260 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=M2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 300 0 0 {name=l15 lab=rst_b}
+C {lab_pin.sym} 520 270 0 1 {name=l16 lab=in}
+C {lab_pin.sym} 520 330 0 1 {name=l17 lab=in}
+C {lab_pin.sym} 520 300 0 1 {name=l18 lab=vssa}
+T {dummy, half of M1, takes back its channel charge} 460 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 240 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 240 0 0 {name=l19 lab=rst}
+C {lab_pin.sym} 720 210 0 1 {name=l20 lab=vdda}
+C {lab_pin.sym} 720 270 0 1 {name=l21 lab=rst_b}
+C {lab_pin.sym} 720 240 0 1 {name=l22 lab=vdda}
+T {minimum inverter} 660 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 360 0 0 {name=M4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 360 0 0 {name=l23 lab=rst}
+C {lab_pin.sym} 720 330 0 1 {name=l24 lab=rst_b}
+C {lab_pin.sym} 720 390 0 1 {name=l25 lab=vssa}
+C {lab_pin.sym} 720 360 0 1 {name=l26 lab=vssa}
+C {ipin.sym} -300 -200 0 0 {name=p1 lab=in}
+C {opin.sym} -200 -160 0 0 {name=p2 lab=out}
+C {ipin.sym} -300 -120 0 0 {name=p3 lab=vref}
+C {ipin.sym} -300 -80 0 0 {name=p4 lab=rst}
+C {iopin.sym} -300 -40 0 0 {name=p5 lab=ibias}
+C {iopin.sym} -300 0 0 0 {name=p6 lab=vdda}
+C {iopin.sym} -300 40 0 0 {name=p7 lab=vssa}
