@@ -10,11 +10,18 @@ IIN ?= 1e-7
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists synth rtl-test unit-test test frame signoff clean
+.PHONY: all setup netlists synth rtl-test unit-test test frame signoff clean
 
 all: netlists synth
 
 netlists: $(NETLISTS)
+
+setup: build/setup.stamp
+
+build/setup.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # xschem writes the top level as a commented subcircuit, so the two marker lines are opened up
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
@@ -43,13 +50,13 @@ rtl-test:
 	vvp -n build/rtl/pump_ctrl_tb.vvp | tee build/rtl/pump_ctrl_tb.log
 	grep -q '^PASS pump_ctrl_tb' build/rtl/pump_ctrl_tb.log
 
-unit-test:
+unit-test: setup
 	$(PYTHON) -m pytest -q tests
 
 test: all rtl-test unit-test
 
 # one 5 us frame at tt, printing counted against injected charge
-frame: all
+frame: all setup
 	signoff sim signoff/tulpix.toml frame --corner tt --at iin=$(IIN)
 
 signoff: all

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tulpix import bench, protocol  # noqa: E402
-from tulpix.measure import MeasurementError  # noqa: E402
+from tulpix.measure import MeasurementError, count_edges  # noqa: E402
 
 # one fixed pulse train for each mean current
 SEEDS = {2e-8: 2001, 1e-7: 1001, 2e-7: 2002, 6e-7: 6001}
@@ -21,10 +21,13 @@ def main():
                            protocol.FRAME_END + 10e-9)
     gain, package, _ = protocol.calibrate(waves, pulses)
     error, pumps, counted, injected = protocol.frame_error(waves, pulses, gain, package)
+    held = count_edges(waves["time"], waves["pump_strobe"], protocol.strobe_threshold(waves),
+                       protocol.CALIBRATION_END, protocol.BASELINE)
 
     print(f"charge_error_pct = {abs(error):.4f}")
     print(f"signed_error_pct = {error:.4f}")
     print(f"pumps = {pumps}")
+    print(f"pumps_before_baseline = {held}")
     print(f"counted_fc = {counted * 1e15:.3f}")
     print(f"injected_fc = {injected * 1e15:.3f}")
     print(f"package_fc = {package * 1e15:.4f}")

@@ -161,24 +161,36 @@ def test_worst_refuses_nothing_and_nan():
 
 
 def test_pump_cycles_pick_each_injection():
-    pulses = protocol.cycle_pulses()
-    crossings = []
-    time = np.arange(0.0, protocol.CYCLE_STARTS[-1] + 301 * NS, 0.25 * NS)
-    current = pulses.current(time) + protocol.LEAKAGE
-    charge = np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))))
-    out = 0.5 + charge / C_F
+    pulses = protocol.cycle_pulses(C_F, 0.5, 0.6)
+    time = np.arange(0.0, protocol.CYCLE_SLOTS[-1] + 301 * NS, 0.25 * NS)
+    out = np.full_like(time, 0.5)
     taus = [TAU, 1.5 * TAU] * 5
-    for start, tau in zip([protocol.CYCLE_FIRST[0]] + protocol.CYCLE_STARTS, [TAU] + taus):
-        crossing = time[np.argmax((out > 0.6) & (time > start))]
-        crossings.append(crossing)
-        when = crossing + LATENCY
-        out = out - 0.2 * (1 - np.exp(-np.clip(time - when, 0.0, None) / tau))
+    for slot, start, length, tau in zip(protocol.CYCLE_SLOTS, pulses.starts, pulses.lengths, taus):
+        inside = (time >= slot) & (time < slot + 301 * NS)
+        local = time[inside]
+        current = pulses.current(local) + protocol.LEAKAGE
+        charge = np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(local))))
+        level = 0.5 + (charge - np.interp(slot + 40 * NS, local, charge)) / C_F
+        level[local < slot + 40 * NS] = 0.5
+        crossing = local[np.argmax(level > 0.6)]
+        level -= 0.2 * (1 - np.exp(-np.clip(local - crossing - LATENCY, 0.0, None) / tau))
+        out[inside] = level
     waves = {"time": time, "out": out, "vth": np.full_like(time, 0.6)}
-    cycles = protocol.pump_cycles(waves)
-    assert len(cycles) == 10
+    cycles, after = protocol.pump_cycles(waves, pulses, 2e-3)
     expected = [LATENCY + tau * math.log(0.2 / 2e-3) for tau in taus]
     assert cycles == pytest.approx(expected, abs=1.5 * NS)
     assert protocol.largest_cycle(cycles) == pytest.approx(max(expected), abs=1.5 * NS)
+    # 20 mV of overdrive at 2 mV/ns leaves about 10 ns of input current after the crossing
+    assert after == pytest.approx([10.5 * NS] * 10, abs=1.5 * NS)
+
+
+def test_cycle_injection_follows_the_gain():
+    small = protocol.cycle_pulses(86e-15, 0.5, 0.6)
+    large = protocol.cycle_pulses(114e-15, 0.5, 0.6)
+    assert small.charges[0] == pytest.approx(86e-15 * 0.12)
+    assert large.charges[0] == pytest.approx(114e-15 * 0.12)
+    with pytest.raises(MeasurementError):
+        protocol.cycle_pulses(100e-15, 0.65, 0.6)
 
 
 # ngspice output

@@ -9,7 +9,7 @@ from .measure import MeasurementError, load_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-PROBES = ["out", "vth", "comp", "pump", "pump_strobe", "enable"]
+PROBES = {name: f"v({name})" for name in ["out", "vth", "comp", "pump", "pump_strobe", "enable"]}
 
 
 def environment(name):
@@ -36,6 +36,8 @@ def track(name, vdd, edges, resistance="1k"):
 
 
 def sensor_source(pulses):
+    if not pulses.starts:
+        return "isignal in 0 0\n"
     times, currents = pulses.pwl()
     lines = ["isignal in 0 pwl("]
     for time, current in zip(times, currents):
@@ -44,8 +46,9 @@ def sensor_source(pulses):
     return "\n".join(lines) + "\n"
 
 
-def run(name, tracks, pulses, stop, workdir=None):
+def run(name, tracks, pulses, stop, probes=None, workdir=None):
     """Simulate the channel with its bench tracks and sensor current; return the waveforms."""
+    probes = probes or PROBES
     workdir = Path(workdir or environment("DIR"))
     header = environment("HEADER")
     netlist = environment("NETLIST")
@@ -67,9 +70,9 @@ def run(name, tracks, pulses, stop, workdir=None):
         sensor_source(pulses),
         ".control",
         "set num_threads=1",
-        f"save {' '.join(f'v({probe})' for probe in PROBES)}",
+        f"save {' '.join(probes.values())}",
         f"tran 0.1n {stop:.4e} 0 0.5n",
-        f"wrdata {data} {' '.join(f'v({probe})' for probe in PROBES)}",
+        f"wrdata {data} {' '.join(probes.values())}",
         "quit",
         ".endc",
         ".end",
@@ -86,4 +89,4 @@ def run(name, tracks, pulses, stop, workdir=None):
         raise MeasurementError(f"ngspice failed on {deck} (exit {result.returncode})")
     cpu = (finished.children_user - started.children_user
            + finished.children_system - started.children_system)
-    return load_wrdata(data, PROBES), cpu
+    return load_wrdata(data, list(probes)), cpu

@@ -4,8 +4,8 @@ import numpy as np
 
 from .measure import (MeasurementError, check_linear, count_edges, counted_charge,
                       error_pct, package, residual_gain, rising_edges, settling_time, step,
-                      worst)
-from .sensor import Pulses
+                      window, worst)
+from .sensor import EDGE, Pulses
 
 NS = 1e-9
 TEST_CURRENT = 0.2e-6
@@ -105,38 +105,56 @@ def frame_error(waves, pulses, gain, package_charge):
     return error_pct(counted, injected), pumps, counted, injected
 
 
-# pump cycle: one-package injections that start half a package below the baseline
-CYCLE_FIRST = (200 * NS, 50 * NS)
-CYCLE_STARTS = [500 * NS + k * 301 * NS for k in range(10)]
-CYCLE_TOLERANCE = 2e-3
+# pump cycle: ten injections from the baseline that stop just after the threshold crossing
+# Each slot starts with a CSA reset, so every injection starts from the same settled baseline
+# and the crossing walks through the clock period in 1 ns steps. The injected charge takes the
+# output OVERDRIVE past the threshold, so the comparator fires whatever its offset, and the
+# input current stops before the dump, so the settling carries no input current but leakage.
+CYCLE_SLOTS = [100 * NS + k * 301 * NS for k in range(10)]
+CYCLE_INJECTION = 100 * NS
+CYCLE_OVERDRIVE = 20e-3
 
 
 def cycle_tracks():
-    return {"rst": [(0.0, 1), (50 * NS, 0)], "rst_n": [(0.0, 0), (20 * NS, 1)],
-            "enable": [(150 * NS, 1)]}
+    resets = [(0.0, 1), (50 * NS, 0)]
+    for slot in CYCLE_SLOTS:
+        resets += [(slot, 1), (slot + 40 * NS, 0)]
+    return {"rst": resets, "rst_n": [(0.0, 0), (20 * NS, 1)], "enable": [(60 * NS, 1)]}
 
 
-def cycle_pulses():
+def cycle_pulses(gain, baseline, threshold):
+    """Injections that take the settled baseline OVERDRIVE past the threshold."""
+    charge = gain * (threshold - baseline + CYCLE_OVERDRIVE)
+    if charge <= 0:
+        raise MeasurementError("the baseline sits above the threshold")
     pulses = Pulses()
-    pulses.add_current(CYCLE_FIRST[0], CYCLE_FIRST[1], TEST_CURRENT)
-    for start in CYCLE_STARTS:
-        pulses.add_current(start, PACKAGE_LENGTH, TEST_CURRENT)
+    for slot in CYCLE_SLOTS:
+        pulses.add_current(slot + CYCLE_INJECTION, charge / TEST_CURRENT, TEST_CURRENT)
     return pulses
 
 
-def pump_cycles(waves):
-    """Threshold crossing to settled output for each injection, in seconds."""
+def settled_levels(waves):
+    """Settled CSA output and threshold after the first calibration reset."""
+    _, out = window(waves["time"], waves["out"], *GAIN_BEFORE)
+    _, threshold = window(waves["time"], waves["vth"], *GAIN_BEFORE)
+    return float(np.mean(out)), float(np.mean(threshold))
+
+
+def pump_cycles(waves, pulses, tolerance):
+    """Threshold crossing to settled output, and input current after the crossing, per slot."""
     time, out = waves["time"], waves["out"]
     crossings = rising_edges(time, out - waves["vth"], 0.0)
     cycles = []
-    for start in CYCLE_STARTS:
-        inside = crossings[(crossings > start) & (crossings < start + 200 * NS)]
+    after = []
+    for slot, start, length in zip(CYCLE_SLOTS, pulses.starts, pulses.lengths):
+        inside = crossings[(crossings > start) & (crossings < slot + 300 * NS)]
         if len(inside) != 1:
             raise MeasurementError(f"the injection at {start / NS:.0f} ns crossed the threshold"
                                    f" {len(inside)} times")
-        final = (start + 220 * NS, start + 295 * NS)
-        cycles.append(settling_time(time, out, inside[0], CYCLE_TOLERANCE, final))
-    return cycles
+        final = (slot + 265 * NS, slot + 300 * NS)
+        cycles.append(settling_time(time, out, inside[0], tolerance, final))
+        after.append(start + length + 2 * EDGE - inside[0])
+    return cycles, after
 
 
 def largest_cycle(cycles):

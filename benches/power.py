@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+"""Tulpix power bench: the whole channel with the pump clock running and no photons."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tulpix import bench  # noqa: E402
+from tulpix.measure import MeasurementError, window  # noqa: E402
+from tulpix.sensor import Pulses  # noqa: E402
+
+NS = 1e-9
+TRACKS = {"rst": [(0.0, 1), (50 * NS, 0)], "rst_n": [(0.0, 0), (20 * NS, 1)],
+          "enable": [(100 * NS, 1)]}
+AVERAGE = (1000 * NS, 3000 * NS)
+
+
+def mean_current(waves, name):
+    time, current = window(waves["time"], waves[name], *AVERAGE)
+    return float(np.trapezoid(current, time) / (time[-1] - time[0]))
+
+
+def main():
+    # the bias reference is fed from the analog supply, so vdda_source carries it too
+    probes = dict(bench.PROBES, analog="i(vdda_source)", logic="i(vddd_source)")
+    waves, cpu = bench.run("power", TRACKS, Pulses(), AVERAGE[1], probes=probes)
+    vdd = float(bench.environment("VDD"))
+    analog = -mean_current(waves, "analog") * vdd
+    logic = -mean_current(waves, "logic") * vdd
+    print(f"power_uw = {(analog + logic) * 1e6:.2f}")
+    print(f"analog_power_uw = {analog * 1e6:.2f}")
+    print(f"logic_power_uw = {logic * 1e6:.2f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasurementError as error:
+        print(f"power bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,92 @@
+# Tulpix
+
+Tulpix is the analog front end of one pixel of a hybrid X-ray diffraction detector, on
+SKY130. A CdTe sensor pixel is read by continuous conversion: a charge-sensitive amplifier
+(CSA) integrates the photon charge, a continuous-time comparator fires half a package above
+the baseline, and a switched-MIM charge pump removes one fixed package (20 fC) from the CSA
+input for every firing. A small sequencer on the 100 MHz pump clock runs the pumps and
+marks each one with `pump_strobe`. At the end of a frame the charge is the number of pumps
+times the package plus the residual left on the feedback capacitor, so the range is set by
+the count and not by the feedback capacitor. The design carries the digital-integration
+front end of XIDer to SKY130 (the XIDer readout ASIC thesis, sections 5.3.2 and 6.2.3).
+
+```
+          vref            vth                   clk  enable  rst_n
+           |               |                     |     |      |
+ sensor ---+--[ csa ]--out--+--[ comparator ]--comp--[ pump_ctrl ]--pump_strobe-->
+ 200 fF    |    |                                    |
+ 1 nA      |   rst                                  pump
+           |                                         |
+           +-----------------------------in------[ pump ]--vp--[ refbuf ]-- vp_in
+                                                                  |
+                                iref --[ bias ]-- ib_csa, ib_cmp, ib_buf
+```
+
+The whole channel exists as first-cut transistors at the schematic level. The five analog
+leaves are xschem schematics, the pump sequencer is SystemVerilog synthesised to
+sky130_fd_sc_hd and simulated as the kit's cell netlists, and the channel level
+(`tulpix_channel`) is hand-written SPICE with its estimated wire loads in a file of their
+own.
+
+## Results
+
+Every figure comes from `signoff run signoff/tulpix.toml` on the schematic netlists with
+estimated wire loads. No block is drawn yet, so no figure is from an extracted layout.
+
+RESULTS_TABLE
+
+Rows that are not met, and the parts that are not built yet, are listed in
+`signoff/pending` with their reasons.
+
+## Blocks
+
+| block | file | ports | content |
+|---|---|---|---|
+| `csa` | xschem/csa.sch, csa_ota.sch | in out vref rst ibias vdda vssa | folded-cascode OTA with a low-threshold PMOS pair and degenerated folding sinks, C_f of 100 fF (cap_mim_m3_1), reset switch with its dummy |
+| `comparator` | xschem/comparator.sch | inp inn out ibias vdda vssa | PMOS-input differential stage, common-source stage, two inverters |
+| `pump` | xschem/pump.sch | pump vp out vdda vssa | C_X on VSSA precharged to vp by a PMOS switch and dumped into the CSA input by an NMOS switch with a half-size dummy, local non-overlap generator |
+| `refbuf` | xschem/refbuf.sch, refbuf_amp.sch | in out ibias vdda vssa | two-stage Miller buffer with an NMOS pair in unity gain, 0.8 pF on its output |
+| `bias` | xschem/bias.sch | iref ib_csa ib_cmp ib_buf vdda vssa | one NMOS diode for the 5 uA bench current, 2 uA sinks to each block |
+| `pump_ctrl` | rtl/pump_ctrl.sv | clk rst_n enable comp pump pump_strobe (vddd vssd) | sampling flop, pump flop as the second synchroniser stage, three cycles of pump and two of precharge |
+| `tulpix_channel` | spice/tulpix_channel.spice, spice/tulpix_wires.spice | in out vref vth vp_in iref rst clk rst_n enable comp pump pump_strobe vdda vssa vddd vssd | the leaves, the synthesised sequencer and the wire loads |
+
+The operating point is the plan's: package 20 fC at tt from C_X (1.2 V − 0.5 V), vref 0.5 V,
+vth 0.6 V, vp_in 1.2 V, iref 5 uA, pump clock 100 MHz.
+
+## Frame and calibration
+
+Each channel bench first calibrates its own instance. With pumping held off by `enable`, a
+10 fC test charge gives the residual gain G (C per V at the CSA output). Then four
+single-package injections, each after a CSA reset, draw one pump each, and the package is
+the injected charge less G times the settled output step. A frame then runs 5 us of
+seeded Poisson photons (30 keV in CdTe, 1.08 fC in 10 ns) with 1 nA of leakage. `enable`
+stays low through the frame reset and rises at the baseline sample, 100 ns after the reset
+opens, and falls 60 ns before the end sample. The counted charge is the number of
+`pump_strobe` edges in the frame times the package, plus G times the output change between
+the two samples, and the injected charge is the sensor's charge over the same window.
+
+## Use
+
+The tools come with the machine: ngspice, xschem, yosys, iverilog, the SKY130 PDK under
+`$PDK_ROOT`, and `signoff`. The project needs `signoff` for its sign-off. It judges what the
+project has built against the locked limits in signoff/tulpix.limits.toml, and only a last
+line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed
+is on the pending list.
+
+Run one 5 us frame at tt (0.1 uA by default, `IIN=2e-7` for 0.2 uA). It prints the counted
+and the injected charge:
+
+    make frame
+
+Run the tests (netlists, synthesis, the sequencer testbench and the measurement tests):
+
+    make test
+
+CI runs `.ci/run`, which does both builds, the tests and `signoff run` on every
+configuration in signoff/, and prints signoff/pending.
+
+## Documents
+
+doc/design_review.rst holds the review of the plan with the test or run that covers each
+finding, the departures from the plan and the CPU time of each bench. doc/failures.rst
+keeps every design failure met so far with its cause and fix.
