@@ -69,3 +69,31 @@ Package injections walked out of the linear range
    40 mV a pump, out of 0.4 V to 0.7 V by the fourth pump at ss_cold and ff_hot. The
    synthetic-waveform test of the calibration showed it. The CSA is now reset before each
    injection.
+
+Pump cycle injections walked away from the threshold
+   In the first whole sign-off run, the pump_cycle bench gave no value at ss_cold. Its ten
+   back-to-back one-package injections each put in 20 fC while each pump took out 23.4 fC,
+   so the output started every injection lower, and one never reached the threshold. Each
+   injection now starts from a reset baseline, and its charge is sized from the instance's
+   own residual gain to stop 20 mV past the threshold.
+
+Sequencer cells missing from a plain deck
+   The first power bench was a plain deck, and ngspice stopped on the sequencer's first cell
+   ("too few nodes"). signoff supplies the kit's cells only to cells that a deck instantiates
+   itself, and the sequencer's cells sit inside its own netlist. The power bench is now a
+   command bench like the other channel benches, which include the kit's cell netlists.
+
+Power-up operating point with the CSA input floating
+   The first tracks started every signal low at time zero, so the operating point was solved
+   with the reset switch open and the CSA input floating. The CSA then settled from an
+   arbitrary state during the first 200 ns, and the residual gain read 0.2% low at tt. A
+   track that starts asserted now holds its level in the operating point.
+
+Leakage counted twice in the calibrated package
+   The package was taken as the injected charge less G times the settled step, and the
+   injected charge included the 1 nA leakage over the 150 ns between the settled windows. The
+   step already has the leakage drift removed, so the package read 0.15 fC (0.75%) high, and
+   every frame counted about 0.7% too much charge at 0.1 uA. The measurement test missed it,
+   because pytest.approx adds an absolute tolerance of 1e-12 that swallows any charge in
+   coulombs. The tests now compare with no absolute tolerance and catch the error, and the
+   package takes the pulse charge alone.

@@ -12,6 +12,11 @@ from tulpix.sensor import PHOTON_CHARGE, Pulses
 
 NS = 1e-9
 C_F = 100e-15
+
+
+def close(expected, rel=None, abs=0.0):
+    """pytest.approx without its default absolute tolerance of 1e-12, which hides femtocoulombs."""
+    return pytest.approx(expected, rel=rel, abs=abs)
 TAU = 8 * NS
 LATENCY = 25 * NS
 
@@ -49,16 +54,16 @@ def calibration_case(package=20e-15, feedback=C_F, clip=None):
 def test_calibration_recovers_gain_and_package():
     waves, pulses = calibration_case()
     gain, package, packages = protocol.calibrate(waves, pulses)
-    assert gain == pytest.approx(C_F, rel=2e-3)
-    assert package == pytest.approx(20e-15, rel=2e-3)
+    assert gain == close(C_F, rel=2e-3)
+    assert package == close(20e-15, rel=2e-3)
     assert len(packages) == 4
 
 
 def test_calibration_follows_package_and_gain():
     waves, pulses = calibration_case(package=23.5e-15, feedback=112e-15)
     gain, package, _ = protocol.calibrate(waves, pulses)
-    assert gain == pytest.approx(112e-15, rel=2e-3)
-    assert package == pytest.approx(23.5e-15, rel=2e-3)
+    assert gain == close(112e-15, rel=2e-3)
+    assert package == close(23.5e-15, rel=2e-3)
 
 
 def test_clipped_calibration_step_is_refused():
@@ -111,15 +116,15 @@ def test_frame_error_with_residuals_of_both_signs(residual_fc):
     waves, pulses = frame_case(residual_fc)
     error, pumps, counted, injected = protocol.frame_error(waves, pulses, C_F, 20e-15)
     assert pumps == 25
-    assert injected == pytest.approx(500e-15 + residual_fc * 1e-15, rel=1e-3)
-    assert counted == pytest.approx(injected, rel=1e-3)
+    assert injected == close(500e-15 + residual_fc * 1e-15, rel=1e-3)
+    assert counted == close(injected, rel=1e-3)
     assert abs(error) < 0.1
 
 
 def test_frame_error_sees_a_wrong_package():
     waves, pulses = frame_case(7.0)
     error, *_ = protocol.frame_error(waves, pulses, C_F, 21e-15)
-    assert error == pytest.approx(100 * 25e-15 / 507e-15, rel=0.01)
+    assert error == close(100 * 25e-15 / 507e-15, rel=0.01)
 
 
 # edges and settling
@@ -129,23 +134,23 @@ def test_rising_edges_ignore_falling_edges():
     values = np.where((time > 20 * NS) & (time < 60 * NS), 1.8, 0.0)
     edges = rising_edges(time, values, 0.9)
     assert len(edges) == 1
-    assert edges[0] == pytest.approx(20 * NS, abs=0.2 * NS)
+    assert edges[0] == close(20 * NS, abs=0.2 * NS)
     assert count_edges(time, 1.8 - values, 0.9, 0.0, 100 * NS) == 1
-    assert rising_edges(time, 1.8 - values, 0.9)[0] == pytest.approx(60 * NS, abs=0.2 * NS)
+    assert rising_edges(time, 1.8 - values, 0.9)[0] == close(60 * NS, abs=0.2 * NS)
 
 
 def test_settling_time_of_an_exponential():
     time = np.arange(0.0, 300 * NS, 0.1 * NS)
     values = 0.6 - 0.2 * (1 - np.exp(-np.clip(time - 10 * NS, 0, None) / TAU))
     settled = settling_time(time, values, 10 * NS, 2e-3, (200 * NS, 290 * NS))
-    assert settled == pytest.approx(TAU * math.log(100), abs=0.2 * NS)
+    assert settled == close(TAU * math.log(100), abs=0.2 * NS)
 
 
 def test_output_step_removes_leakage_drift():
     time = np.arange(0.0, 600 * NS, 0.5 * NS)
     values = 0.5 + 0.01e6 * time + 0.1 * (time > 275 * NS)
     assert step(time, values, (150 * NS, 240 * NS), (450 * NS, 600 * NS), 275 * NS) == \
-        pytest.approx(0.1, rel=1e-3)
+        close(0.1, rel=1e-3)
 
 
 @pytest.mark.parametrize("cycles", [[50e-9, 72e-9, 61e-9], [72e-9, 50e-9, 61e-9], [61e-9, 50e-9, 72e-9]])
@@ -178,17 +183,17 @@ def test_pump_cycles_pick_each_injection():
     waves = {"time": time, "out": out, "vth": np.full_like(time, 0.6)}
     cycles, after = protocol.pump_cycles(waves, pulses, 2e-3)
     expected = [LATENCY + tau * math.log(0.2 / 2e-3) for tau in taus]
-    assert cycles == pytest.approx(expected, abs=1.5 * NS)
-    assert protocol.largest_cycle(cycles) == pytest.approx(max(expected), abs=1.5 * NS)
+    assert cycles == close(expected, abs=1.5 * NS)
+    assert protocol.largest_cycle(cycles) == close(max(expected), abs=1.5 * NS)
     # 20 mV of overdrive at 2 mV/ns leaves about 10 ns of input current after the crossing
-    assert after == pytest.approx([10.5 * NS] * 10, abs=1.5 * NS)
+    assert after == close([10.5 * NS] * 10, abs=1.5 * NS)
 
 
 def test_cycle_injection_follows_the_gain():
     small = protocol.cycle_pulses(86e-15, 0.5, 0.6)
     large = protocol.cycle_pulses(114e-15, 0.5, 0.6)
-    assert small.charges[0] == pytest.approx(86e-15 * 0.12)
-    assert large.charges[0] == pytest.approx(114e-15 * 0.12)
+    assert small.charges[0] == close(86e-15 * 0.12, rel=1e-9)
+    assert large.charges[0] == close(114e-15 * 0.12, rel=1e-9)
     with pytest.raises(MeasurementError):
         protocol.cycle_pulses(100e-15, 0.65, 0.6)
 
@@ -222,7 +227,7 @@ def test_missing_wrdata_fails(tmp_path):
 def test_pulse_charge_is_exact():
     pulses = Pulses()
     pulses.add_current(100 * NS, 50 * NS, 0.2e-6)
-    assert pulses.charge(0.0, 1e-6) == pytest.approx(10e-15, rel=1e-9)
+    assert pulses.charge(0.0, 1e-6) == close(10e-15, rel=1e-9)
     assert pulses.charge(0.0, 125 * NS) < 6e-15
 
 
@@ -232,5 +237,19 @@ def test_poisson_train_is_seeded_and_has_its_mean():
     second.poisson(0.0, 50e-6, 1e-7, seed=3)
     assert first.starts == second.starts
     expected = 1e-7 * 50e-6
-    assert first.charge(0.0, 51e-6) == pytest.approx(expected, rel=4 * math.sqrt(PHOTON_CHARGE / expected))
-    assert PHOTON_CHARGE == pytest.approx(1.08e-15, rel=0.01)
+    assert first.charge(0.0, 51e-6) == close(expected, rel=4 * math.sqrt(PHOTON_CHARGE / expected))
+    assert PHOTON_CHARGE == close(1.08e-15, rel=0.01)
+
+
+def test_sensor_file_is_a_current_out_of_the_input(tmp_path):
+    pulses = Pulses()
+    pulses.add_current(100 * NS, 50 * NS, 0.2e-6)
+    path = tmp_path / "sensor.spice"
+    pulses.write(path)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "isignal in 0 pwl("
+    points = [tuple(float(word) for word in line.split()[1:]) for line in lines[1:-1]]
+    assert points[0] == (0.0, 0.0)
+    assert max(current for _, current in points) == close(0.2e-6, rel=1e-9)
+    Pulses().write(path)
+    assert path.read_text() == "isignal in 0 0\n"

@@ -35,17 +35,6 @@ def track(name, vdd, edges, resistance="1k"):
             f"r{name} {name}_s {name} {resistance}\n")
 
 
-def sensor_source(pulses):
-    if not pulses.starts:
-        return "isignal in 0 0\n"
-    times, currents = pulses.pwl()
-    lines = ["isignal in 0 pwl("]
-    for time, current in zip(times, currents):
-        lines.append(f"+ {time:.9e} {current:.6e}")
-    lines.append("+ )")
-    return "\n".join(lines) + "\n"
-
-
 def run(name, tracks, pulses, stop, probes=None, workdir=None):
     """Simulate the channel with its bench tracks and sensor current; return the waveforms."""
     probes = probes or PROBES
@@ -56,6 +45,8 @@ def run(name, tracks, pulses, stop, probes=None, workdir=None):
     kit = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
     deck = workdir / f"{name}.sp"
     data = workdir / f"{name}.data"
+    sensor = workdir / f"{name}.sensor.spice"
+    pulses.write(sensor)
     text = [
         f"* Tulpix {name} bench, corner {os.environ.get('SIGNOFF_CORNER', '')}",
         f".include {header}",
@@ -67,7 +58,7 @@ def run(name, tracks, pulses, stop, probes=None, workdir=None):
         "xchannel in out vref vth vp_in iref rst clk rst_n enable comp pump pump_strobe",
         "+ vdda vssa vddd vssd tulpix_channel",
         "".join(track(signal, vdd, edges) for signal, edges in tracks.items()),
-        sensor_source(pulses),
+        f".include {sensor}",
         ".control",
         "set num_threads=1",
         f"save {' '.join(probes.values())}",

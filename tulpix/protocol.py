@@ -70,7 +70,8 @@ def calibrate(waves, pulses):
         pumps = count_edges(time, waves["pump_strobe"], strobe, before[1], after[1])
         if pumps != 1:
             raise MeasurementError(f"the injection at {start / NS:.0f} ns drew {pumps} pumps")
-        injected = pulses.charge(before[1], after[0]) + leakage_charge(before[1], after[0])
+        # the step has the leakage drift removed, so only the pulse charge counts here
+        injected = pulses.charge(before[1], after[0])
         packages.append(package(gain, injected, step(time, out, before, after, start + 50 * NS)))
     return gain, float(np.mean(packages)), packages
 

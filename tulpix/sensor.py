@@ -64,7 +64,13 @@ class Pulses:
         return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2.0)
 
     def write(self, path):
-        times, currents = self.pwl()
+        """The pulses as a SPICE current source out of the CSA input, one breakpoint a line."""
         with open(path, "w") as stream:
+            if not self.starts:
+                stream.write("isignal in 0 0\n")
+                return
+            times, currents = self.pwl()
+            stream.write("isignal in 0 pwl(\n")
             for time, current in zip(times, currents):
-                stream.write(f"{time:.12e} {current:.12e}\n")
+                stream.write(f"+ {time:.9e} {current:.6e}\n")
+            stream.write("+ )\n")
