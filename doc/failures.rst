@@ -97,3 +97,15 @@ Leakage counted twice in the calibrated package
    because pytest.approx adds an absolute tolerance of 1e-12 that swallows any charge in
    coulombs. The tests now compare with no absolute tolerance and catch the error, and the
    package takes the pulse charge alone.
+
+Package grows with the input current at the dump
+   After the leakage fix the frame at 0.2 uA and tt counted 1.0% low, against 0.16% at 0.1 uA
+   and 0.22% at 0.02 uA. Probing the package node X in that frame showed a swing of 707.4 mV a
+   pump in the frame against 702.0 mV in the calibration. Two parts add up. The CSA input
+   sits below its rest level by about 18 mV per uA of input current, because the OTA needs
+   that much input to slew its output at I/C_f, and C_X discharges to wherever the input is
+   when the dump switch opens. That is 4 mV (0.57%) on average at 0.2 uA, where the
+   calibration pumps end with no input current. The reference buffer also overshoots by 1 mV
+   to 2 mV at frame rates (0.2%). The plan allowed 0.5% of package change with rate. The
+   frame still meets its 2% row at every corner, and the fix (more OTA transconductance or a
+   faster reference buffer) is left for the block polish.
