@@ -162,3 +162,47 @@ Departures from the plan
   noise is about 2.2 times 4kT gm. With plain long sinks the noise was 0.173 fC.
 * The comparator input pair is 8 um^2 a device, for a trip offset of 6.3 mV sigma without
   trim.
+
+CPU time
+--------
+
+The command benches print the CPU seconds of their ngspice runs (cpu_s). The plain decks
+were timed as single runs of `signoff sim` at tt on this machine, including the signoff
+overhead. All figures are on the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs in a whole sign-off
+     - CPU seconds a run
+   * - frame (calibration and 5 us frame)
+     - 12 (three corners at 0.02, 0.1, 0.2 and 0.6 uA)
+     - 86 to 89 at 0.02 uA, 99 to 103 at 0.1 uA, 122 to 128 at 0.2 uA, 187 to 192 at 0.6 uA
+   * - package
+     - 33 (three corners and 30 samples at tt)
+     - 26 to 30
+   * - ten_packages (calibration run and counting run)
+     - 10
+     - 77
+   * - pump_cycle (calibration run and ten injections)
+     - 2
+     - 58 to 61
+   * - power
+     - 1
+     - 30
+   * - noise
+     - 3
+     - 150
+   * - csa_loop
+     - 6
+     - 1.5
+   * - refbuf_loop
+     - 6
+     - 1.1
+
+A frame at tt takes at most 2.2 CPU minutes, inside the 5 minutes allowed. Most of it is
+the 7.6 us transient of about 500 transistors with the 100 MHz clock, which sets the time
+step on every edge. The noise deck is slow because it finds the comparator's trip point with
+a fine DC sweep and integrates up to the comparator's unity-gain frequency of several GHz.
+A whole sign-off of the schematic took about 9 minutes on eight cores.

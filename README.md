@@ -33,10 +33,32 @@ own.
 Every figure comes from `signoff run signoff/tulpix.toml` on the schematic netlists with
 estimated wire loads. No block is drawn yet, so no figure is from an extracted layout.
 
-RESULTS_TABLE
+| row | limit | figure | bench and where |
+|---|---|---|---|
+| counted_charge_typical | at most 2% | 0.16% at 0.1 uA, 1.00% at 0.2 uA | frame, tt |
+| counted_charge | at most 2% at every corner, extracted | 1.00% worst (tt, 0.2 uA), on the schematic | frame, tt, ss_cold, ff_hot at 0.02, 0.1 and 0.2 uA |
+| ten_packages_slow | at most 1 package | 0.061 packages worst | ten_packages, ss_cold, 10 mismatch samples |
+| package_sigma | at most 1.5% (stretch 0.5%) | 0.38% | package, tt, 30 mismatch samples |
+| package_nominal (project) | 16 fC to 24.5 fC | 20.05 fC at tt, 23.23 fC at ss_cold, 17.25 fC at ff_hot | package |
+| csa_noise | at most 0.1 fC | 0.096 fC worst (ff_hot) | noise, every corner |
+| pump_cycle | at most 80 ns (stretch 65 ns) | 79.32 ns worst (-20 C: 73.11 ns) | pump_cycle, ss_cold at -20 C and 70 C |
+| pump_cycle_input (project) | at most 15 ns | 5.04 ns | pump_cycle, ss_cold |
+| baseline_hold (project) | no pump | none | frame, every corner, 0.1 and 0.2 uA |
+| channel_power | at most 200 uW | 135.6 uW (127.0 uW analog, 8.5 uW logic) | power, tt |
+| csa_stability | at least 60 deg | 65.7 deg worst (ff_hot, -20 C) | csa_loop, every corner at -20 C and 70 C |
+| refbuf_stability | at least 60 deg | 69.8 deg worst (ff_hot, 70 C) | refbuf_loop, every corner at -20 C and 70 C |
+| model_agreement, logic and flow rows | | not measured, the model, the counter and the flow are not built | |
+
+The frame at 0.2 uA counts low because the package grows with the input current that flows
+while the dump switch is open (doc/failures.rst has the numbers). The pump cycle meets its
+80 ns on the schematic with less than 1 ns to spare, so the drawn CSA and pump must add
+little to the input and output nodes. A 5 us frame, calibration included, takes 1.5 to 2.2
+CPU minutes on the schematic.
 
 Rows that are not met, and the parts that are not built yet, are listed in
-`signoff/pending` with their reasons.
+`signoff/pending` with their reasons. The pump-cycle stretch row (65 ns) is missed by 14 ns.
+It gates nothing, so signoff prints it as a note and keeps no pending row for it. The CSA
+settles with a time constant of about 9 ns within its 40 uA, and 65 ns needs about 7 ns.
 
 ## Blocks
 
