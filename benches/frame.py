@@ -7,13 +7,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tulpix import bench, protocol  # noqa: E402
-from tulpix.measure import MeasurementError, count_edges  # noqa: E402
+from tulpix.measure import count_edges  # noqa: E402
 
 # one fixed pulse train for each mean current
 SEEDS = {2e-8: 2001, 1e-7: 1001, 2e-7: 2002, 6e-7: 6001}
 
 
-def main():
+def measure():
     current = float(bench.environment("IIN"))
     seed = SEEDS.get(current, 7)
     pulses = protocol.frame_pulses(current, seed)
@@ -24,21 +24,18 @@ def main():
     held = count_edges(waves["time"], waves["pump_strobe"], protocol.strobe_threshold(waves),
                        protocol.CALIBRATION_END, protocol.BASELINE)
 
-    print(f"charge_error_pct = {abs(error):.4f}")
-    print(f"signed_error_pct = {error:.4f}")
-    print(f"pumps = {pumps}")
-    print(f"pumps_before_baseline = {held}")
-    print(f"counted_fc = {counted * 1e15:.3f}")
-    print(f"injected_fc = {injected * 1e15:.3f}")
-    print(f"package_fc = {package * 1e15:.4f}")
-    print(f"gain_fc_per_v = {gain * 1e15:.3f}")
-    print(f"cpu_s = {cpu:.1f}")
-    return 0
+    return {
+        "charge_error_pct": abs(error),
+        "signed_error_pct": error,
+        "pumps": pumps,
+        "pumps_before_baseline": held,
+        "counted_fc": counted * 1e15,
+        "injected_fc": injected * 1e15,
+        "package_fc": package * 1e15,
+        "gain_fc_per_v": gain * 1e15,
+        "cpu_s": cpu,
+    }
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"frame bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(bench.serve("frame", measure))

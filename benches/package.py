@@ -7,24 +7,20 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tulpix import bench, protocol  # noqa: E402
-from tulpix.measure import MeasurementError  # noqa: E402
 
 
-def main():
+def measure():
     pulses = protocol.calibration_pulses()
     waves, cpu = bench.run("package", protocol.CALIBRATION_TRACKS, pulses,
                            protocol.CALIBRATION_END)
     gain, package, packages = protocol.calibrate(waves, pulses)
-    print(f"package_fc = {package * 1e15:.4f}")
-    print(f"package_spread_fc = {(max(packages) - min(packages)) * 1e15:.4f}")
-    print(f"gain_fc_per_v = {gain * 1e15:.3f}")
-    print(f"cpu_s = {cpu:.1f}")
-    return 0
+    return {
+        "package_fc": package * 1e15,
+        "package_spread_fc": (max(packages) - min(packages)) * 1e15,
+        "gain_fc_per_v": gain * 1e15,
+        "cpu_s": cpu,
+    }
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"package bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(bench.serve("package", measure))

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tulpix import bench  # noqa: E402
-from tulpix.measure import MeasurementError, window  # noqa: E402
+from tulpix.measure import window  # noqa: E402
 from tulpix.sensor import Pulses  # noqa: E402
 
 NS = 1e-9
@@ -23,23 +23,20 @@ def mean_current(waves, name):
     return float(np.trapezoid(current, time) / (time[-1] - time[0]))
 
 
-def main():
+def measure():
     # the bias reference is fed from the analog supply, so vdda_source carries it too
     probes = dict(bench.PROBES, analog="i(vdda_source)", logic="i(vddd_source)")
     waves, cpu = bench.run("power", TRACKS, Pulses(), AVERAGE[1], probes=probes)
     vdd = float(bench.environment("VDD"))
     analog = -mean_current(waves, "analog") * vdd
     logic = -mean_current(waves, "logic") * vdd
-    print(f"power_uw = {(analog + logic) * 1e6:.2f}")
-    print(f"analog_power_uw = {analog * 1e6:.2f}")
-    print(f"logic_power_uw = {logic * 1e6:.2f}")
-    print(f"cpu_s = {cpu:.1f}")
-    return 0
+    return {
+        "power_uw": (analog + logic) * 1e6,
+        "analog_power_uw": analog * 1e6,
+        "logic_power_uw": logic * 1e6,
+        "cpu_s": cpu,
+    }
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"power bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(bench.serve("power", measure))

@@ -7,10 +7,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tulpix import bench, protocol  # noqa: E402
-from tulpix.measure import MeasurementError, worst  # noqa: E402
+from tulpix.measure import worst  # noqa: E402
 
 
-def main():
+def measure():
     # the instance's gain, baseline and package size the injections and the 1% window
     pulses = protocol.calibration_pulses()
     waves, cpu_first = bench.run("pump_cycle_calibration", protocol.CALIBRATION_TRACKS,
@@ -22,16 +22,13 @@ def main():
     waves, cpu = bench.run("pump_cycle", protocol.cycle_tracks(), pulses,
                            protocol.CYCLE_SLOTS[-1] + 301 * protocol.NS)
     cycles, after = protocol.pump_cycles(waves, pulses, 0.01 * package / gain)
-    print(f"cycle_ns = {protocol.largest_cycle(cycles) * 1e9:.2f}")
-    print(f"shortest_cycle_ns = {min(cycles) * 1e9:.2f}")
-    print(f"input_after_crossing_ns = {worst(after) * 1e9:.2f}")
-    print(f"cpu_s = {cpu_first + cpu:.1f}")
-    return 0
+    return {
+        "cycle_ns": protocol.largest_cycle(cycles) * 1e9,
+        "shortest_cycle_ns": min(cycles) * 1e9,
+        "input_after_crossing_ns": worst(after) * 1e9,
+        "cpu_s": cpu_first + cpu,
+    }
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"pump_cycle bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(bench.serve("pump_cycle", measure))

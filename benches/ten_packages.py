@@ -7,13 +7,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tulpix import bench, protocol  # noqa: E402
-from tulpix.measure import MeasurementError, count_edges  # noqa: E402
+from tulpix.measure import count_edges  # noqa: E402
 
 NS = protocol.NS
 PACKAGES = 10
 
 
-def main():
+def measure():
     # the package of this instance sets the length of the injection, so it is measured first
     pulses = protocol.calibration_pulses()
     waves, cpu_first = bench.run("ten_packages_calibration", protocol.CALIBRATION_TRACKS,
@@ -34,17 +34,14 @@ def main():
                         protocol.BASELINE, read)
     injected = pulses.charge(protocol.BASELINE, read) + protocol.leakage_charge(protocol.BASELINE, read)
     error = pumps - injected / package
-    print(f"count_error_packages = {abs(error):.4f}")
-    print(f"pumps = {pumps}")
-    print(f"injected_packages = {injected / package:.4f}")
-    print(f"package_fc = {package * 1e15:.4f}")
-    print(f"cpu_s = {cpu_first + cpu:.1f}")
-    return 0
+    return {
+        "count_error_packages": abs(error),
+        "pumps": pumps,
+        "injected_packages": injected / package,
+        "package_fc": package * 1e15,
+        "cpu_s": cpu_first + cpu,
+    }
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as error:
-        print(f"ten_packages bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(bench.serve("ten_packages", measure))

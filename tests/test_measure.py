@@ -253,3 +253,18 @@ def test_sensor_file_is_a_current_out_of_the_input(tmp_path):
     assert max(current for _, current in points) == close(0.2e-6, rel=1e-9)
     Pulses().write(path)
     assert path.read_text() == "isignal in 0 0\n"
+
+
+def test_serve_prints_figures_and_fails_on_a_refused_measurement(capsys):
+    from tulpix.bench import serve
+
+    assert serve("frame", lambda: {"charge_error_pct": 0.25, "pumps": 25}) == 0
+    assert capsys.readouterr().out == "charge_error_pct = 0.25\npumps = 25\n"
+
+    def refused():
+        raise MeasurementError("output left 0.4 V to 0.7 V")
+
+    assert serve("frame", refused) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "frame bench failed" in captured.err

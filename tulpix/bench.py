@@ -2,7 +2,7 @@
 
 import os
 import subprocess
-import time as clock
+import sys
 from pathlib import Path
 
 from .measure import MeasurementError, load_wrdata
@@ -81,3 +81,15 @@ def run(name, tracks, pulses, stop, probes=None, workdir=None):
     cpu = (finished.children_user - started.children_user
            + finished.children_system - started.children_system)
     return load_wrdata(data, list(probes)), cpu
+
+
+def serve(name, measure):
+    """Run a bench's measurement and print its figures as "name = value" lines."""
+    try:
+        figures = measure()
+    except MeasurementError as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
