@@ -5,6 +5,8 @@
 // flush the pre-pump comparator level out of the first stage. `enable` only gates the start
 // of a pump, so a pump that has begun always completes.
 
+`timescale 1ns / 1ps
+
 module pump_ctrl (
     input  logic clk,
     input  logic rst_n,

@@ -52,8 +52,8 @@ estimated wire loads. No block is drawn yet, so no figure is from an extracted l
 The frame at 0.2 uA counts low because the package grows with the input current that flows
 while the dump switch is open (doc/failures.rst has the numbers). The pump cycle meets its
 80 ns on the schematic with less than 1 ns to spare, so the drawn CSA and pump must add
-little to the input and output nodes. A 5 us frame, calibration included, takes 1.5 to 2.2
-CPU minutes on the schematic.
+little to the input and output nodes. A 5 us frame, calibration included, takes 1.4 to 2.2
+CPU minutes on the schematic at 0.02 uA to 0.2 uA.
 
 Rows that are not met, and the parts that are not built yet, are listed in
 `signoff/pending` with their reasons. The pump-cycle stretch row (65 ns) is missed by 14 ns.
