@@ -48,6 +48,15 @@ Short output PMOS
    At L=0.35 the output PMOS pushed the output-side mirror device into triode (8.9 mV
    offset). It is now L=1 with a W=4, L=8 mirror load.
 
+Slow recovery of vp
+   In refbuf_tb at tt, with a pump every 50 ns, vp comes back within 1 mV of rest 156 ns
+   after a precharge starts, against the 20 ns of the shortest precharge in the plan. The
+   worst vp error at the end of a precharge is 3.3 mV (0.46% of the package). The output
+   PMOS (about 115 uS) supplies each 20 fC package, and the slow Miller loop (1.6 MHz at tt)
+   turns the dip into an overshoot that settles over about 150 ns. About three times the
+   output-stage transconductance or 20 pF of decoupling would fix it, and neither fits the
+   12 uA budget of the first cut, so the fix is left for the block polish.
+
 Pump sequencer
 --------------
 
