@@ -30,7 +30,6 @@ cref iref 0 1p
 vclk_source clk_s 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 4.8n 10n)
 rclk clk_s clk 50
 
-* sensor: 200 fF detector, 250 fF bump, pad and routing, 1 nA leakage
+* sensor: 200 fF detector, 250 fF bump, pad and routing; its currents come with the pulses
 csensor in 0 200f
 cbump in 0 250f
-ileak in 0 1n

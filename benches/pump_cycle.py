@@ -23,7 +23,7 @@ def measure():
                            protocol.CYCLE_SLOTS[-1] + 301 * protocol.NS)
     cycles, after = protocol.pump_cycles(waves, pulses, 0.01 * package / gain)
     return {
-        "cycle_ns": protocol.largest_cycle(cycles) * 1e9,
+        "cycle_ns": worst(cycles) * 1e9,
         "shortest_cycle_ns": min(cycles) * 1e9,
         "input_after_crossing_ns": worst(after) * 1e9,
         "cpu_s": cpu_first + cpu,

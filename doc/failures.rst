@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each failure met while building the channel, with its cause and fix. Figures come from the
-schematic netlists unless a line says otherwise.
+Each failure met while building the channel, with its cause and fix. Every figure comes from
+the schematic netlists. A figure named with its bench comes from that committed bench. One
+marked as a sizing run comes from a plain ngspice deck on the block netlist that was used
+while sizing and is not kept in the project.
 
 Pump
 ----
@@ -17,16 +19,18 @@ Comparator
 
 First cut too slow
    The first stage idled at 1.22 V with about 22 fF on it, and the tail PMOS had only
-   0.22 V at 1.62 V, so the delay on a 2 mV/ns ramp was 11.7 ns at ss_cold. The tail and
+   0.22 V at 1.62 V, so the delay on a 2 mV/ns ramp was 11.7 ns in comparator_tb at
+   ss_cold. The tail and
    second stage were split 8 uA and 4 uA and the PMOS mirrors made low-threshold.
 
 Second stage twice the load device
    The second-stage NMOS was twice the mirror load while carrying the same 4 uA, which gave
-   4 mV to 8 mV of systematic offset and 2 ns to 4 ns more delay. It now equals the load.
+   4 mV to 8 mV of systematic offset and 2 ns to 4 ns more delay (sizing runs at the three
+   corners). It now equals the load.
 
 ibias pin too low
    A regular pfet_01v8 diode (W=4, L=1) put the ibias pin 1.09 V (tt) to 1.18 V (ss) below
-   vdda, close to the bias block's saturation limit. A low-threshold W=2, L=2 diode puts it
+   vdda in sizing runs, close to the bias block's saturation limit. A low-threshold W=2, L=2 diode puts it
    0.6 V to 0.9 V below vdda.
 
 Trip offset of 23.5 mV sigma
@@ -37,16 +41,58 @@ Trip offset of 23.5 mV sigma
    which gives 6.3 mV sigma and a 9.0 ns delay at ss_cold. A larger load (W=4, L=1) gave
    5.8 mV but 13 ns.
 
+CSA
+---
+
+Noise of plain folding sinks
+   With long, undegenerated NMOS folding sinks the residual noise was 0.173 fC in sizing runs
+   of the noise deck, against 0.1 fC. The kit's nfet_01v8 has a thermal noise of about 2.2
+   times 4kT gm, so the sinks gave more noise than the input pair. Each sink now has 7 kOhm of
+   res_high_po_0p69 in its source, which gives 0.090 fC at tt and 0.096 fC at ff_hot in the
+   noise bench.
+
+Bench current source loaded by its own resistor
+   In the first noise deck, 100 MOhm from the input to ground beside the current source drew
+   5 nA, and the residual gain read 91 fC/V instead of about 100 fC/V. The resistor now
+   returns to a 0.5 V node.
+
+Comparator noise through a shared supply
+   The comparator copy that finds the trip point for the noise limit shared its supply
+   resistor with the CSA, so its own noise at the trip point reached the CSA output. It now
+   has a supply of its own.
+
+Middlebrook current injection with the wrong sign
+   The first csa_loop gave a loop phase that rose with frequency. The current ratio was taken
+   with the return current flowing out of the OTA output. It is now taken flowing into it.
+
+Output range short of 0.40 V at the bottom
+   The plan asks for a linear CSA output from 0.40 V to 0.95 V. csa_tb finds the bottom,
+   where the ramp slope falls 1% below its mid-range value, at 0.403 V at tt, 0.378 V at
+   ss_cold and 0.425 V at ff_hot, so the range is short by up to 25 mV at ff_hot. The top
+   (1.19 V at ss_cold) is well clear. The degeneration resistors take 0.11 V of the bottom
+   headroom. In sizing runs a longer cascode-bias diode or longer NMOS cascodes lowered the
+   gain at 0.40 V, and widening the sinks to 32 um restored it. The counted-charge rows are met at every corner with this range,
+   and the fix (a lower cascode bias or less degeneration within the noise limit) is left
+   for the block polish.
+
+Settling slower than planned
+   The plan's budget has the CSA settle to 1% of a package in 37 ns at ss_cold, with an 8 ns
+   time constant. csa_tb gives 38.8 ns at ss_cold and 49.4 ns at ff_hot, with a time constant
+   of about 9 ns at ss_cold, because more transconductance would need more than 40 uA, and a
+   smaller output load would push the ff_hot noise over 0.1 fC. The pump_cycle row is met
+   at 79.32 ns against 80 ns.
+
 Reference buffer
 ----------------
 
 Regular PMOS threshold too high
-   With pfet_01v8 the input pair was pushed into triode at 1.2 V (32 mV offset). Every PMOS
+   With pfet_01v8 the input pair was pushed into triode at 1.2 V (32 mV of systematic offset
+   in a sizing run at tt). Every PMOS
    in the buffer is now low-threshold.
 
 Short output PMOS
-   At L=0.35 the output PMOS pushed the output-side mirror device into triode (8.9 mV
-   offset). It is now L=1 with a W=4, L=8 mirror load.
+   At L=0.35 the output PMOS pushed the output-side mirror device into triode (8.9 mV of
+   offset in a sizing run at tt). It is now L=1 with a W=4, L=8 mirror load.
 
 Slow recovery of vp
    In refbuf_tb at tt, with a pump every 50 ns, vp comes back within 1 mV of rest 156 ns
@@ -95,7 +141,8 @@ Sequencer cells missing from a plain deck
 Power-up operating point with the CSA input floating
    The first tracks started every signal low at time zero, so the operating point was solved
    with the reset switch open and the CSA input floating. The CSA then settled from an
-   arbitrary state during the first 200 ns, and the residual gain read 0.2% low at tt. A
+   arbitrary state during the first 200 ns, and the residual gain read 0.2% low in the frame
+   bench at tt and 0.1 uA. A
    track that starts asserted now holds its level in the operating point.
 
 Leakage counted twice in the calibrated package
@@ -108,9 +155,10 @@ Leakage counted twice in the calibrated package
    package takes the pulse charge alone.
 
 Package grows with the input current at the dump
-   After the leakage fix the frame at 0.2 uA and tt counted 1.0% low, against 0.16% at 0.1 uA
-   and 0.22% at 0.02 uA. Probing the package node X in that frame showed a swing of 707.4 mV a
-   pump in the frame against 702.0 mV in the calibration. Two parts add up. The CSA input
+   After the leakage fix the frame bench at tt counted 1.0% low at 0.2 uA, against 0.16% low
+   at 0.1 uA and 0.22% high at 0.02 uA. The same 0.2 uA frame, rerun with the package node X
+   probed, showed a mean swing of 707.4 mV a pump in the frame against 702.0 mV in the
+   calibration. Two parts add up. The CSA input
    sits below its rest level by about 18 mV per uA of input current, because the OTA needs
    that much input to slew its output at I/C_f, and C_X discharges to wherever the input is
    when the dump switch opens. That is 4 mV (0.57%) on average at 0.2 uA, where the

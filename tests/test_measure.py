@@ -184,7 +184,7 @@ def test_pump_cycles_pick_each_injection():
     cycles, after = protocol.pump_cycles(waves, pulses, 2e-3)
     expected = [LATENCY + tau * math.log(0.2 / 2e-3) for tau in taus]
     assert cycles == close(expected, abs=1.5 * NS)
-    assert protocol.largest_cycle(cycles) == close(max(expected), abs=1.5 * NS)
+    assert worst(cycles) == close(max(expected), abs=1.5 * NS)
     # 20 mV of overdrive at 2 mV/ns leaves about 10 ns of input current after the crossing
     assert after == close([10.5 * NS] * 10, abs=1.5 * NS)
 
@@ -245,14 +245,15 @@ def test_sensor_file_is_a_current_out_of_the_input(tmp_path):
     pulses = Pulses()
     pulses.add_current(100 * NS, 50 * NS, 0.2e-6)
     path = tmp_path / "sensor.spice"
-    pulses.write(path)
+    pulses.write(path, 1e-9)
     lines = path.read_text().splitlines()
-    assert lines[0] == "isignal in 0 pwl("
-    points = [tuple(float(word) for word in line.split()[1:]) for line in lines[1:-1]]
+    assert lines[0] == "ileak in 0 1.000000e-09"
+    assert lines[1] == "isignal in 0 pwl("
+    points = [tuple(float(word) for word in line.split()[1:]) for line in lines[2:-1]]
     assert points[0] == (0.0, 0.0)
     assert max(current for _, current in points) == close(0.2e-6, rel=1e-9)
-    Pulses().write(path)
-    assert path.read_text() == "isignal in 0 0\n"
+    Pulses().write(path, 1e-9)
+    assert path.read_text().splitlines()[1] == "isignal in 0 0"
 
 
 def test_serve_prints_figures_and_fails_on_a_refused_measurement(capsys):

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from .measure import MeasurementError, load_wrdata
+from .protocol import LEAKAGE
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -46,7 +47,7 @@ def run(name, tracks, pulses, stop, probes=None, workdir=None):
     deck = workdir / f"{name}.sp"
     data = workdir / f"{name}.data"
     sensor = workdir / f"{name}.sensor.spice"
-    pulses.write(sensor)
+    pulses.write(sensor, LEAKAGE)
     text = [
         f"* Tulpix {name} bench, corner {os.environ.get('SIGNOFF_CORNER', '')}",
         f".include {header}",

@@ -4,11 +4,12 @@ import numpy as np
 
 from .measure import (MeasurementError, check_linear, count_edges, counted_charge,
                       error_pct, package, residual_gain, rising_edges, settling_time, step,
-                      window, worst)
+                      window)
 from .sensor import EDGE, Pulses
 
 NS = 1e-9
 TEST_CURRENT = 0.2e-6
+LEAKAGE = 1e-9
 
 # calibration: residual gain from a 10 fC test charge with pumping held off
 GAIN_TEST = (250 * NS, 50 * NS)
@@ -76,9 +77,6 @@ def calibrate(waves, pulses):
     return gain, float(np.mean(packages)), packages
 
 
-LEAKAGE = 1e-9
-
-
 def leakage_charge(start, stop):
     return LEAKAGE * (stop - start)
 
@@ -109,8 +107,8 @@ def frame_error(waves, pulses, gain, package_charge):
 # pump cycle: ten injections from the baseline that stop just after the threshold crossing
 # Each slot starts with a CSA reset, so every injection starts from the same settled baseline
 # and the crossing walks through the clock period in 1 ns steps. The injected charge takes the
-# output OVERDRIVE past the threshold, so the comparator fires whatever its offset, and the
-# input current stops before the dump, so the settling carries no input current but leakage.
+# output 20 mV past the threshold, so the comparator fires whatever its offset, and the input
+# current stops before the dump, so only leakage flows while the output settles.
 CYCLE_SLOTS = [100 * NS + k * 301 * NS for k in range(10)]
 CYCLE_INJECTION = 100 * NS
 CYCLE_OVERDRIVE = 20e-3
@@ -124,7 +122,7 @@ def cycle_tracks():
 
 
 def cycle_pulses(gain, baseline, threshold):
-    """Injections that take the settled baseline OVERDRIVE past the threshold."""
+    """Injections that take the settled baseline CYCLE_OVERDRIVE past the threshold."""
     charge = gain * (threshold - baseline + CYCLE_OVERDRIVE)
     if charge <= 0:
         raise MeasurementError("the baseline sits above the threshold")
@@ -156,7 +154,3 @@ def pump_cycles(waves, pulses, tolerance):
         cycles.append(settling_time(time, out, inside[0], tolerance, final))
         after.append(start + length + 2 * EDGE - inside[0])
     return cycles, after
-
-
-def largest_cycle(cycles):
-    return worst(cycles)

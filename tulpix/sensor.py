@@ -63,9 +63,10 @@ class Pulses:
         values = np.interp(grid, times, currents, right=0.0)
         return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2.0)
 
-    def write(self, path):
-        """The pulses as a SPICE current source out of the CSA input, one breakpoint a line."""
+    def write(self, path, leakage):
+        """The sensor's current sources out of the CSA input: leakage and pulses."""
         with open(path, "w") as stream:
+            stream.write(f"ileak in 0 {leakage:.6e}\n")
             if not self.starts:
                 stream.write("isignal in 0 0\n")
                 return
