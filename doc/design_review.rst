@@ -89,7 +89,8 @@ Findings
      - At 0.2 uA the frame-end output reaches 0.92 V in 1.7% of frames.
      - minor
      - The CSA must be linear up to 0.95 V at ss and 1.62 V.
-     - csa_tb out_high_v at ss_cold; counted_charge at 0.2 uA.
+     - csa_tb out_high_v (1.19 V at ss_cold); counted_charge at 0.2 uA. The bottom of the
+       range (csa_tb out_low_v) falls short of 0.40 V at ff_hot and is in the failures list.
    * - R12
      - Neither kT/C term was stated, and reset kT/C cancels only after settling.
      - minor
