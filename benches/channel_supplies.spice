@@ -11,13 +11,13 @@ cddd vddd 0 100p
 vssd_source vssd 0 0
 
 * references through real source impedances
-vref_source vref_s 0 0.5
+vref_source vref_s 0 0.6
 rvref vref_s vref 10k
 cvref vref 0 1p
-vth_source vth_s 0 0.6
+vth_source vth_s 0 0.7
 rvth vth_s vth 10k
 cvth vth 0 1p
-vp_source vp_s 0 1.2
+vp_source vp_s 0 1.3
 rvp vp_s vp_in 10k
 cvp vp_in 0 1p
 

@@ -11,12 +11,12 @@ ibias_src ibias vssa 2u
 rbias ibias vssa 100meg
 
 * threshold vth with its decoupling
-vth_src vth_in 0 0.6
+vth_src vth_in 0 0.7
 rth vth_in inn 10k
 cth inn 0 1p
 
 * CSA output stand-in, 2 mV/ns up through the threshold and back down
-vin_src inp_in 0 pwl(0 0.5 100n 0.5 200n 0.7 300n 0.7 400n 0.5 500n 0.5)
+vin_src inp_in 0 pwl(0 0.6 100n 0.6 200n 0.8 300n 0.8 400n 0.6 500n 0.6)
 rin inp_in inp 1k
 
 * sky130_fd_sc_hd gate input and wire

@@ -7,12 +7,12 @@ cdda vdda 0 10p
 vssa_src vssa 0 0
 
 * pump reference, as the buffer output with its decoupling
-vp_src vp_in 0 1.2
+vp_src vp_in 0 1.3
 rvp vp_in vp 1k
 cvp vp 0 1p
 
 * CSA input held as a virtual ground, its current is the package
-vout out 0 0.5
+vout out 0 0.6
 
 * pump strobe from the sequencer flop, five pumps 50 ns apart
 vpump_src pump_in 0 pulse(0 {vdd} 20n 150p 150p 30n 50n 5)

@@ -4,7 +4,7 @@ vdd vdd 0 {vdd}
 rdd vdd vdda 1
 rss vssa 0 1
 
-vref ref 0 1.2
+vref ref 0 1.3
 rref ref in 10k
 
 ibias ibias vssa 2u
@@ -27,7 +27,7 @@ xreference in vp_reference ibias_reference vdda vssa refbuf
 vpump pdrive vssa 0
 rpump pdrive pump 1k
 xpump pump out pout vdda vssa pump
-vcsa vground vssa 0.5
+vcsa vground vssa 0.6
 rcsa pout vground 100
 
 .control

@@ -8,7 +8,7 @@ rddp vddp vddpump 1
 rss vssa 0 1
 
 * reference, 1.2 V through 10 kOhm with no pad decoupling (a gate draws no current, so this is the worst case)
-vref ref 0 1.2
+vref ref 0 1.3
 rref ref in 10k
 
 * bias block output, 2 uA sunk from ibias
@@ -23,7 +23,7 @@ rpump pdrive pump 1k
 xpump pump vp pout vddpump vssa pump
 
 * CSA virtual ground
-vcsa vground vssa 0.5
+vcsa vground vssa 0.6
 rcsa pout vground 100
 
 .control

@@ -1,9 +1,10 @@
 // Pump sequencer of the Tulpix channel.
-// The comparator is sampled by one flop on the pump clock, and the pump flop itself is the
-// second synchroniser stage, so `pump` is a glitch-free flop output 10 ns to 21 ns after a
-// comparator edge. A pump is held for three cycles and followed by two idle cycles, which
-// flush the pre-pump comparator level out of the first stage. `enable` only gates the start
-// of a pump, so a pump that has begun always completes.
+// The comparator is sampled by one flop on the falling edge of the pump clock, and the pump
+// flop itself is the second synchroniser stage on the rising edge, so `pump` is a glitch-free
+// flop output 5 ns to 15 ns after a comparator edge and the first stage has half a period to
+// resolve. A pump is held for three cycles and followed by two idle cycles, which flush the
+// pre-pump comparator level out of the first stage. `enable` only gates the start of a pump,
+// so a pump that has begun always completes.
 
 `timescale 1ns / 1ps
 
@@ -24,15 +25,19 @@ module pump_ctrl (
     assign idle  = !pump && (count == 2'd0);
     assign start = sample && idle && enable;
 
-    // synchroniser and sequence
+    // first synchroniser stage, half a period ahead of the pump flop
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) sample <= 1'b0;
+        else        sample <= comp;
+    end
+
+    // pump flop and sequence
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            sample      <= 1'b0;
             pump        <= 1'b0;
             count       <= 2'd0;
             pump_strobe <= 1'b0;
         end else begin
-            sample      <= comp;
             pump_strobe <= start;
             if (start) begin
                 pump  <= 1'b1;

@@ -2,8 +2,8 @@
 
 import numpy as np
 
-LINEAR_LOW = 0.4
-LINEAR_HIGH = 0.7
+LINEAR_LOW = 0.5
+LINEAR_HIGH = 0.8
 
 
 class MeasurementError(Exception):

@@ -17,18 +17,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=C1 model=cap_mim_m3_1 W=6.9
 C {lab_pin.sym} 300 -230 0 1 {name=l7 lab=in}
 C {lab_pin.sym} 300 -170 0 1 {name=l8 lab=out}
 T {C_f 100 fF, 10 mV a fC; top plate on the input} 340 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l9 lab=out}
 C {lab_pin.sym} 300 30 0 1 {name=l10 lab=vssa}
-T {100 fF load, sets the noise bandwidth and the phase margin} 340 -50 0 0 0.2 0.2 {}
+T {150 fF load, sets the noise bandwidth and the phase margin} 340 -50 0 0 0.2 0.2 {}
 T {reset} 240 160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M1 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 300 0 0 {name=l11 lab=rst}
 C {lab_pin.sym} 320 270 0 1 {name=l12 lab=out}
 C {lab_pin.sym} 320 330 0 1 {name=l13 lab=in}
 C {lab_pin.sym} 320 300 0 1 {name=l14 lab=vssa}
-T {L=0.5 for low leakage when open} 260 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=M2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {short and wide, keeps the input pole above the reset loop} 260 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=M2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 300 0 0 {name=l15 lab=rst_b}
 C {lab_pin.sym} 520 270 0 1 {name=l16 lab=in}
 C {lab_pin.sym} 520 330 0 1 {name=l17 lab=in}
@@ -45,6 +45,26 @@ C {lab_pin.sym} 680 360 0 0 {name=l23 lab=rst}
 C {lab_pin.sym} 720 330 0 1 {name=l24 lab=rst_b}
 C {lab_pin.sym} 720 390 0 1 {name=l25 lab=vssa}
 C {lab_pin.sym} 720 360 0 1 {name=l26 lab=vssa}
+T {reset load} 240 500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 620 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 620 0 0 {name=l27 lab=rst}
+C {lab_pin.sym} 320 590 0 1 {name=l28 lab=out}
+C {lab_pin.sym} 320 650 0 1 {name=l29 lab=reset_load}
+C {lab_pin.sym} 320 620 0 1 {name=l30 lab=vssa}
+T {connects the reset load only in reset} 260 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 620 0 0 {name=M6 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 480 620 0 0 {name=l31 lab=reset_load}
+C {lab_pin.sym} 520 590 0 1 {name=l32 lab=vdda}
+C {lab_pin.sym} 520 650 0 1 {name=l33 lab=vdda}
+C {lab_pin.sym} 520 620 0 1 {name=l34 lab=vdda}
+T {about 0.5 pF, 60 degrees in the reset loop} 460 680 0 0 0.2 0.2 {}
+T {reference decoupling} 240 760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 880 0 0 {name=M7 L=18 W=18 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 880 0 0 {name=l35 lab=vref}
+C {lab_pin.sym} 320 850 0 1 {name=l36 lab=vdda}
+C {lab_pin.sym} 320 910 0 1 {name=l37 lab=vdda}
+C {lab_pin.sym} 320 880 0 1 {name=l38 lab=vdda}
+T {about 5 pF, vref reaches the output six times over} 260 940 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=in}
 C {opin.sym} -200 -160 0 0 {name=p2 lab=out}
 C {ipin.sym} -300 -120 0 0 {name=p3 lab=vref}

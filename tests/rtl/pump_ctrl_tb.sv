@@ -73,24 +73,24 @@ module pump_ctrl_tb;
         repeat (3) @(posedge clk);
         check((^{pump, pump_strobe}) !== 1'bx, $sformatf("unknown output after reset (%b %b)", pump, pump_strobe));
 
-        // latency at both clock phases
-        latency(0.5, 10.0, 20.0);
-        latency(9.5, 10.0, 20.0);
-        latency(0.5, 19.0, 20.0);
+        // latency on both sides of the falling edge that samples the comparator
+        latency(4.5, 5.0, 6.0);
+        latency(5.5, 14.0, 15.0);
+        latency(0.5, 9.0, 10.0);
         latency(9.5, 10.0, 11.0);
 
         // three cycles of pump, two of precharge, one strobe each
         strobes = 0;
         @(negedge clk);
-        comp = 1'b1;
-        expect_pattern("0111001110011100");
+        #1 comp = 1'b1;
+        expect_pattern("01110011100111001");
         comp = 1'b0;
-        expect_pattern("11100000");
+        expect_pattern("1100000");
         check(strobes == 4, $sformatf("%0d strobes for 4 pumps", strobes));
 
         // enable stops new pumps, and a started pump completes
         @(negedge clk);
-        enable = 1'b0;
+        #1 enable = 1'b0;
         comp = 1'b1;
         expect_pattern("00000000");
         enable = 1'b1;
@@ -105,7 +105,7 @@ module pump_ctrl_tb;
 
         // reset in the middle of a pump
         @(negedge clk);
-        comp = 1'b1;
+        #1 comp = 1'b1;
         expect_pattern("011");
         #2 rst_n = 1'b0;
         #1;
