@@ -10,9 +10,9 @@ IIN ?= 1e-7
 
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists synth rtl-test unit-test test frame signoff clean
+.PHONY: all setup netlists synth layout pictures rtl-test unit-test test frame signoff clean
 
-all: netlists synth
+all: netlists synth layout
 
 netlists: $(NETLISTS)
 
@@ -30,6 +30,22 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 		-o $(CURDIR)/build/xschem -N $*.raw.spice $*.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' build/xschem/$*.raw.spice > $@
 	rm -f build/xschem/$*.raw.spice
+
+# drawn blocks, one Magic script each
+DRAWN := comparator pump
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
+	@test -s $@ || (cat build/layout/$*.log; false)
+
+# layout pictures for the documents
+pictures: layout
+	klayout -zz -r layout/picture.py -rd names="$(DRAWN)"
 
 # pump sequencer on sky130_fd_sc_hd
 synth: build/synth/pump_ctrl.spice

@@ -35,7 +35,8 @@ proc fet {name type x y w l nf} {
         set lower [expr {$y - $w / 2.0 - $polycont}]
         set ::pin($name.g$k) [list $gate_x $upper h]
         set ::pin($name.b$k) [list $gate_x $lower h]
-        # The lower contact of a short gate is below the metal1 minimum area, so it is grown downwards
+        # The poly contacts of a short gate are below the metal1 minimum area, so both are grown away from the device
+        rect m1 [expr {$gate_x - 0.145}] [expr {$upper - 0.115}] [expr {$gate_x + 0.145}] [expr {$upper + 0.285}]
         rect m1 [expr {$gate_x - 0.145}] [expr {$lower - 0.285}] [expr {$gate_x + 0.145}] [expr {$lower + 0.115}]
     }
 }
@@ -86,16 +87,16 @@ proc track {y pins extra_x} {
     return [list $x1 $x2]
 }
 
-# A net with its gate pins on the upper track, its stripe pins on the lower one,
+# A net with pins on its track in the upper channel and on its track in the lower one,
 # and a metal2 riser at x between the two where it has both
-proc net {name gates stripes {riser {}}} {
+proc net {name upper lower {riser {}}} {
     if {$riser ne ""} {
         rect m2 [expr {$riser - 0.13}] $::down($name) [expr {$riser + 0.13}] $::up($name)
         via2 $riser $::up($name)
         via2 $riser $::down($name)
     }
-    if {[llength $gates]} { set ::span_up($name) [track $::up($name) $gates $riser] }
-    if {[llength $stripes]} { set ::span_down($name) [track $::down($name) $stripes $riser] }
+    if {[llength $upper]} { set ::span_up($name) [track $::up($name) $upper $riser] }
+    if {[llength $lower]} { set ::span_down($name) [track $::down($name) $lower $riser] }
 }
 
 proc port {name layer x y} {
