@@ -12,6 +12,6 @@ xbias iref ib_csa ib_cmp ib_buf vdda vssa bias
 * pump sequencer, sky130_fd_sc_hd cells
 xsequencer clk rst_n enable comp pump pump_strobe vddd vssd pump_ctrl
 
-* estimated wiring until the blocks are drawn
-xwires in out vref vth comp pump vp ib_csa ib_cmp ib_buf clk vssa vssd tulpix_wires
+* estimated wiring of the blocks not drawn yet
+xwires in out vref vp ib_csa ib_cmp ib_buf clk vssa vssd tulpix_wires
 .ends tulpix_channel

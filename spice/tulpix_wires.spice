@@ -1,18 +1,13 @@
 * Estimated wire loads of the Tulpix channel
 * Each capacitor is dropped when the block that owns its net is drawn and extracted.
-.subckt tulpix_wires in out vref vth comp pump vp ib_csa ib_cmp ib_buf clk vssa vssd
+.subckt tulpix_wires in out vref vp ib_csa ib_cmp ib_buf clk vssa vssd
 
 * csa
 cin in vssa 10f
 cout out vssa 15f
 cvref vref vssa 20f
 
-* comparator
-cvth vth vssa 20f
-ccomp comp vssd 10f
-
-* pump and sequencer
-cpump pump vssd 10f
+* reference buffer output and sequencer clock
 cvp vp vssa 20f
 cclk clk vssd 15f
 
