@@ -166,3 +166,65 @@ Package grows with the input current at the dump
    to 2 mV at frame rates (0.2%). The plan allowed 0.5% of package change with rate. The
    frame still meets its 2% row at every corner, and the fix (more OTA transconductance or a
    faster reference buffer) is left for the block polish.
+
+Layout
+------
+
+The comparator and the pump are drawn by layout/comparator.tcl and layout/pump.tcl. Each
+places the kit's device generators in one row, with gate pins going up to metal3 tracks in
+a channel above the row and source and drain pins going down to a channel below it.
+Figures come from the analog configurations of the two blocks on Magic's extraction
+(parasitics "c").
+
+Unwired poly contacts below the metal1 minimum area
+   The generators put a poly contact at both ends of every gate. An L = 0.15 um gate has a
+   metal1 pad of 0.29 um x 0.23 um on it, below the 0.083 um² of met1.6, and KLayout and
+   Magic both flagged the contact that was left unwired. Each gate contact now gets a
+   metal1 patch grown away from the device.
+
+P diffusion too far from its well tap
+   The first comparator had one vdda tap at the end of a 16 um row of pmos, and Magic
+   reported LU.3 (p diffusion within 15 um of an n tap). The taps of every well are now
+   placed so that no p diffusion is more than 15 um from one, which takes a tap at each end
+   of the pump's long well.
+
+N implant spacing between neighbouring nmos
+   Two W = 2 um nmos with 0.625 um between their diffusions left 0.375 um between the
+   implants that the GDS writer grows around them, against 0.38 um (nsdm.1 in KLayout's
+   deck, which Magic's rules do not flag). Neighbouring devices of one type are now at
+   least 0.64 um apart.
+
+Metal3 too close to the MIM bottom plate
+   A vdda track that started 0.46 um from the array of MIM units broke capm.11 in Magic
+   (1.34 um from capm to unrelated metal3) and capm.2b_a in KLayout (1.2 um from the bottom
+   plate). Only the vssa track, which is the bottom plate, now comes closer than 1.4 um.
+
+Single-pin track below the metal3 minimum area
+   The vp track of the pump reaches one pin, so its 0.38 um x 0.34 um of metal3 was under
+   the 0.24 um² of met3.6. It is extended along its level.
+
+Comparator slowed by wiring around the second stage
+   The first drawn comparator had a delay of 13.8 ns at ss_cold against 9.03 ns on the
+   schematic. Taking the wiring capacitances out of the extracted netlist one net at a time
+   showed that the second-stage output second cost most. Its track ran beside the track of
+   inverted, and the first inverter multiplies that coupling by its gain. Its current
+   source also coupled the 4 uA stage's swing back into ibias. The inverters now sit across
+   the boundary of their own well next to the second stage, inverted reaches the second
+   inverter outside the span of second, ibias runs in the lower channel, and the sources of
+   XM7 is drawn as two fingers on one drain stripe. The delay is 9.92 ns at tt, 11.01 ns at ss_cold and
+   8.82 ns at ff_hot (8.38 ns, 9.03 ns and 7.39 ns on the schematic). The layout with no
+   wiring capacitance gives 8.4 ns at ss_cold, so most of the rest is the 6.8 fF on first,
+   of which 1.5 fF is between the drain and tail stripes inside the input pair.
+
+Package raised by the wiring of x
+   The first drawn pump had C_X at the centre of a 3 x 3 array with x leaving between the
+   rows on metal4 in a 1.2 um gap of the bottom plate, and gave 27.6 fC at ss_cold. The
+   wiring of x then had 4.7 fF to vssa. C_X now sits at the edge of a 2 x 3 array, turned so
+   that its bottom-plate contact is away from the switches, and x leaves its top plate
+   straight towards them. The package is 22.9 fC at tt, 26.1 fC at ss_cold and 20.1 fC at
+   ff_hot (20.05 fC, 23.23 fC and 17.25 fC on the schematic), so ss_cold is above the
+   24.5 fC of package_nominal. The extracted netlist with the wiring capacitances of x
+   removed gives 19.96 fC at tt. Of the 3.8 fF that remain on x, Magic gives 1.7 fF to a
+   lone 3.5 um x 3.5 um unit (1.37 fF from the top plate to the rim of its bottom plate),
+   which the kit's model, an area term only, does not hold. C_X must shrink by about 4 fF
+   to bring the drawn package back to 20 fC at tt.

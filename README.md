@@ -31,7 +31,9 @@ own.
 ## Results
 
 Every figure comes from `signoff run signoff/tulpix.toml` on the schematic netlists with
-estimated wire loads. No block is drawn yet, so no figure is from an extracted layout.
+estimated wire loads. The comparator and the pump have since been drawn (layout/), and
+signoff/tulpix.toml now simulates their extracted netlists. The table has not been rerun
+with them. signoff/comparator.toml and signoff/pump.toml judge the two drawn blocks.
 
 | row | limit | figure | bench and where |
 |---|---|---|---|
