@@ -1,13 +1,13 @@
-* csa_tb: CSA output step, settling and linear range
+* csa_tb: CSA output step, settling, linear range and reset recovery
 
 * supplies and references
 vsupply supply 0 {vdd}
 rsupply supply vdda 1
 vground vssa 0 0
-vreference reference_source 0 0.5
+vreference reference_source 0 0.6
 rreference reference_source vref 1k
 creference vref 0 1n
-vthreshold threshold_source 0 0.6
+vthreshold threshold_source 0 0.7
 rthreshold threshold_source vth 1k
 
 * bias output, 2 uA sink
@@ -15,17 +15,17 @@ ibias_csa ibias vssa 2u
 rbias_csa ibias vssa 100meg
 
 * reset at the start and again before the top-range ramp
-vreset reset_source 0 pwl(0 {vdd} 50n {vdd} 50.5n 0 1700n 0 1700.5n {vdd} 1750n {vdd} 1750.5n 0)
+vreset reset_source 0 pwl(0 {vdd} 50n {vdd} 50.5n 0 1900n 0 1900.5n {vdd} 1950n {vdd} 1950.5n 0)
 rreset reset_source rst 1k
 
 * sensor: two 20 fC pulses out of the input (0.2 uA for 100 ns, output up), then a 0.2 uA ramp to the top
-isensor in sensor_return pwl(0 0 200n 0 201n 0.2u 300n 0.2u 301n 0 1000n 0 1001n 0.2u 1100n 0.2u 1101n 0 1850n 0 1851n 0.2u 2550n 0.2u 2551n 0)
+isensor in sensor_return pwl(0 0 200n 0 201n 0.2u 300n 0.2u 301n 0 1000n 0 1001n 0.2u 1100n 0.2u 1101n 0 2050n 0 2051n 0.2u 2750n 0.2u 2751n 0)
 rsensor in sensor_return 100meg
-vsensor_return sensor_return 0 0.5
+vsensor_return sensor_return 0 0.6
 csensor in 0 450f
 
-* package stand-in: 20 fC into the input in 5 ns (output down 200 mV), then a 0.1 uA ramp from 0.7 V to the bottom
-ipackage sensor_return in pwl(0 0 600n 0 600.5n 4u 605n 4u 605.5n 0 1200n 0 1201n 0.1u 1600n 0.1u 1601n 0)
+* package stand-in: 20 fC into the input in 5 ns (output down 200 mV), then a 0.1 uA ramp from 0.8 V to the bottom
+ipackage sensor_return in pwl(0 0 600n 0 600.5n 4u 605n 4u 605.5n 0 1200n 0 1201n 0.1u 1800n 0.1u 1801n 0)
 rpackage in sensor_return 100meg
 
 xcsa in out vref rst ibias vdda vssa csa
@@ -39,10 +39,29 @@ xcmp out vth cmp_out ibias_cmp supply_cmp vssa comparator
 xgate_p gate_out cmp_out supply_cmp supply_cmp sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xgate_n gate_out cmp_out vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0
 
+* reset recovery: two more CSAs on a supply of their own, charged to 1.05 V and reset for 35 ns and 60 ns,
+* released together
+vsupply_reset supply_reset 0 {vdd}
+rsupply_reset supply_reset vdda_reset 1
+vreset_short reset_short_source 0 pwl(0 {vdd} 50n {vdd} 50.5n 0 465n 0 465.5n {vdd} 500n {vdd} 500.5n 0)
+rreset_short reset_short_source rst_short 1k
+vreset_long reset_long_source 0 pwl(0 {vdd} 50n {vdd} 50.5n 0 440n 0 440.5n {vdd} 500n {vdd} 500.5n 0)
+rreset_long reset_long_source rst_long 1k
+icharge_short in_short sensor_return pwl(0 0 150n 0 151n 0.2u 375n 0.2u 376n 0)
+icharge_long in_long sensor_return pwl(0 0 150n 0 151n 0.2u 375n 0.2u 376n 0)
+csensor_short in_short 0 450f
+csensor_long in_long 0 450f
+ibias_short ibias_short vssa 2u
+ibias_long ibias_long vssa 2u
+xcsa_short in_short out_short vref rst_short ibias_short vdda_reset vssa csa
+xcsa_long in_long out_long vref rst_long ibias_long vdda_reset vssa csa
+cload_short out_short 0 45f
+cload_long out_long 0 45f
+
 .control
 set num_threads=1
-save out vsupply#branch
-tran 0.1n 2600n 0 0.2n
+save out out_short out_long vsupply#branch
+tran 0.1n 2800n 0 0.2n
 
 * idle current and residual gain, each averaged over a quiet window
 let idle = (time gt 150n) & (time lt 190n)
@@ -59,25 +78,43 @@ let late = (time gt 600n) & (time lt 950n)
 let outside = late & (abs(v(out) - final) gt 2m)
 let settle = 1e9*(vecmax(outside*time) - 600n)
 
-* top of the linear range: slope 1% below its value at 0.8 V
-let slope = deriv(v(out))
-let rising = (time gt 1870n) & (time lt 2550n)
-let reference_band = rising & (v(out) gt 0.75) & (v(out) lt 0.85)
-let reference_slope = mean(slope*reference_band)/mean(reference_band)
-let bent_high = rising & (v(out) gt 0.85) & (slope lt 0.99*reference_slope)
-let out_high = vecmin(bent_high*v(out) + (1 - bent_high)*10)
+* The slope is taken over 20 ns of a 2 ns grid, so that the comparator's kick at its trip
+* point and the time-step noise stay below the 1% that marks the end of the range.
+linearize out
+let points = length(out)
+let slope = (out[10,points-1] - out[0,points-11])/20n
+let level = (out[10,points-1] + out[0,points-11])/2
+let middle = (time[10,points-1] + time[0,points-11])/2
 
-* bottom of the linear range: slope 1% below its value at 0.51 V
-let falling = (time gt 1220n) & (time lt 1600n)
-let reference_band_low = falling & (v(out) gt 0.48) & (v(out) lt 0.54)
+* top of the linear range: slope 1% below its value from 0.8 V to 0.9 V
+let rising = (middle gt 2100n) & (middle lt 2740n)
+let reference_band = rising & (level gt 0.8) & (level lt 0.9)
+let reference_slope = mean(slope*reference_band)/mean(reference_band)
+let bent_high = rising & (level gt 0.9) & (slope lt 0.99*reference_slope)
+let out_high = vecmin(bent_high*level + (1 - bent_high)*10)
+
+* bottom of the linear range: slope 1% below its value from 0.58 V to 0.66 V
+let falling = (middle gt 1250n) & (middle lt 1790n)
+let reference_band_low = falling & (level gt 0.58) & (level lt 0.66)
 let reference_slope_low = mean(slope*reference_band_low)/mean(reference_band_low)
-let bent_low = falling & (v(out) lt 0.48) & (slope gt 0.99*reference_slope_low)
-let out_low = vecmax(bent_low*v(out) - (1 - bent_low)*10)
+let bent_low = falling & (level lt 0.58) & (slope gt 0.99*reference_slope_low)
+let out_low = vecmax(bent_low*level - (1 - bent_low)*10)
+set out_high_v = "$&out_high"
+set out_low_v = "$&out_low"
+setplot previous
+
+* reset recovery: the baseline 100 ns after release must not depend on the reset width
+meas tran charged find v(out_short) at=430n
+meas tran base_short find v(out_short) at=600n
+meas tran base_long find v(out_long) at=600n
+let reset_width_shift_mv = 1000*abs(base_short - base_long)
 
 echo "idd_ua = $&idd"
 echo "gain_fc_per_v = $&gain"
 echo "settle_ns = $&settle"
-echo "out_high_v = $&out_high"
-echo "out_low_v = $&out_low"
+echo "out_high_v = $out_high_v"
+echo "out_low_v = $out_low_v"
+echo "reset_from_v = $&charged"
+echo "reset_width_shift_mv = $&reset_width_shift_mv"
 .endc
 .end

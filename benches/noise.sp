@@ -1,47 +1,62 @@
-* noise: CSA residual charge noise, two samples 5 us apart
+* noise: CSA residual charge noise, two samples 5 us apart, in the channel's bias and references
 
-* supplies and references
+* supplies
 vsupply supply 0 {vdd}
-rsupply supply vdda 1
+rsupply supply vdda 0.5
+cdda vdda 0 100p
 vground vssa 0 0
-vreference reference_source 0 0.5
-rreference reference_source vref 1k
-creference vref 0 1n
-vthreshold threshold_source 0 0.6
-rthreshold threshold_source vth 1k
-vpump_ref pump_ref_source 0 1.2
-rpump_ref pump_ref_source vp 1k
+
+* references through the channel's source impedances
+vreference reference_source 0 0.6
+rreference reference_source vref 10k
+creference vref 0 1p
+vthreshold threshold_source 0 0.7
+rthreshold threshold_source vth 10k
+cthreshold vth 0 1p
+vpump_ref pump_ref_source 0 1.3
+rpump_ref pump_ref_source vp_in 10k
+cpump_ref vp_in 0 1p
 vpump pump_source 0 0
 rpump pump_source pump 1k
 vreset reset_source 0 0
 rreset reset_source rst 1k
 
-* bias outputs, 2 uA sinks
-ibias_csa ibias vssa 2u
-rbias_csa ibias vssa 100meg
-ibias_cmp ibias_cmp vssa 2u
-rbias_cmp ibias_cmp vssa 100meg
+* bias block from the bench current, as in the channel
+iref_source vdda iref 5u
+rref_source vdda iref 100meg
+cref iref 0 1p
+xbias iref ib_csa ib_cmp ib_buf vdda vssa bias
+xrefbuf vp_in vp ib_buf vdda vssa refbuf
 
 * CSA with reset open and a 1 GOhm DC path across C_f, no leakage
-xcsa in out vref rst ibias vdda vssa csa
+xcsa in out vref rst ib_csa vdda vssa csa
 rfeedback in out 1g
-csensor in 0 450f
+csensor in 0 200f
+cbump in 0 250f
 xpump pump vp in vdda vssa pump
 itest 0 in dc 0 ac 1
 
-* output load: wire, comparator, one gate on the comparator output
-cwire out 0 15f
-xcmp out vth cmp_out ibias_cmp vdda vssa comparator
+* comparator with one gate on its output
+xcmp out vth cmp_out ib_cmp vdda vssa comparator
 xgate_p gate_out cmp_out vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xgate_n gate_out cmp_out vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0
+
+* estimated wiring of the channel
+cin_wire in vssa 10f
+cout_wire out vssa 15f
+cvref_wire vref vssa 20f
+cvp_wire vp vssa 20f
+cib_csa ib_csa vssa 10f
+cib_cmp ib_cmp vssa 10f
+cib_buf ib_buf vssa 10f
 
 * comparator copy for its trip point and bandwidth
 * It has its own supply so that its noise at the trip point stays out of the CSA output.
 vsupply_probe supply_probe 0 {vdd}
 rhalf_top supply_probe half 1meg
 rhalf_bottom half 0 1meg
-vprobe probe 0 dc 0.6 ac 1
-vthreshold_probe threshold_probe 0 0.6
+vprobe probe 0 dc 0.7 ac 1
+vthreshold_probe threshold_probe 0 0.7
 ibias_probe ibias_probe 0 2u
 rbias_probe ibias_probe 0 100meg
 xcmp_probe probe threshold_probe probe_out ibias_probe supply_probe vssa comparator
@@ -51,17 +66,27 @@ xprobe_gate_n probe_gate probe_out vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.
 .control
 set num_threads=1
 
-* comparator trip point, coarse then fine
-dc vprobe 0.5 0.7 0.2m
-meas dc trip_coarse_v when v(probe_out)=v(half)
-let low = trip_coarse_v - 0.4m
-let high = trip_coarse_v + 0.4m
-dc vprobe $&low $&high 1u
-meas dc trip_v when v(probe_out)=v(half)
-set comparator_trip_v = "$&trip_v"
+* comparator trip point by bisection to 0.1 uV
+set low = 0.6
+set high = 0.8
+let step = 0
+while step < 21
+  let middle = ($low + $high)/2
+  set middle_volts = "$&middle"
+  alter vprobe dc = $middle_volts
+  op
+  if v(probe_out) > v(half)
+    set high = $middle_volts
+  else
+    set low = $middle_volts
+  end
+  let step = step + 1
+end
+let trip = ($low + $high)/2
+set comparator_trip_v = "$&trip"
 
 * comparator unity-gain frequency at its trip point
-alter vprobe dc = $&trip_v
+alter vprobe dc = $comparator_trip_v
 ac dec 20 1k 100g
 meas ac unity_hz when vdb(probe_out)=0
 set limit = "$&unity_hz"

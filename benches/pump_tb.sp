@@ -1,4 +1,4 @@
-pump_tb: package, dummy residue, non-overlap gaps and leakage of the pump
+pump_tb: package, its change with the CSA input, dummy residue, non-overlap gaps and leakage of the pump
 
 * supplies
 vdda_src vdda_in 0 {vdd}
@@ -56,5 +56,16 @@ echo "residue_fc = $&residue_fc"
 echo "gap_rise_ns = $&gap_rise_ns"
 echo "gap_fall_ns = $&gap_fall_ns"
 echo "leak_pa = $&leak_pa"
+
+* package with the CSA input pulled down to 0.3 V, as in saturation
+set package_rest = "$&package_fc"
+alter vout dc = 0.3
+tran 10p 420n
+meas tran q_low integ i(vout) from=68n to=268n
+let package_low_fc = q_low / 4 * 1e15
+let package_rise_pct = 100 * (package_low_fc / $package_rest - 1)
+
+echo "package_low_input_fc = $&package_low_fc"
+echo "package_rise_pct = $&package_rise_pct"
 .endc
 .end

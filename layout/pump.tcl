@@ -136,7 +136,7 @@ load $top
 # the top plate straight towards them.
 for {set i 0} {$i < 2} {incr i} {
     for {set j 0} {$j < 3} {incr j} {
-        mim C$i$j [expr {4.0 + 6.0 * $i}] [expr {-0.7 + 5.1 * ($j - 1)}] 3.5 [expr {!($i == 1 && $j == 1)}]
+        mim C$i$j [expr {4.0 + 6.0 * $i}] [expr {-0.7 + 5.1 * ($j - 1)}] 3.2 [expr {!($i == 1 && $j == 1)}]
     }
 }
 rect m3 0.59 -7.75 11.95 6.35

@@ -17,10 +17,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=C1 model=cap_mim_m3_1 W=6.9
 C {lab_pin.sym} 300 -230 0 1 {name=l7 lab=in}
 C {lab_pin.sym} 300 -170 0 1 {name=l8 lab=out}
 T {C_f 100 fF, 10 mV a fC; top plate on the input} 340 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l9 lab=out}
 C {lab_pin.sym} 300 30 0 1 {name=l10 lab=vssa}
-T {150 fF load, sets the noise bandwidth and the phase margin} 340 -50 0 0 0.2 0.2 {}
+T {170 fF load, sets the noise bandwidth and the phase margin} 340 -50 0 0 0.2 0.2 {}
 T {reset} 240 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 300 0 0 {name=l11 lab=rst}
@@ -52,12 +52,12 @@ C {lab_pin.sym} 320 590 0 1 {name=l28 lab=out}
 C {lab_pin.sym} 320 650 0 1 {name=l29 lab=reset_load}
 C {lab_pin.sym} 320 620 0 1 {name=l30 lab=vssa}
 T {connects the reset load only in reset} 260 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 620 0 0 {name=M6 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 620 0 0 {name=M6 L=9 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 480 620 0 0 {name=l31 lab=reset_load}
 C {lab_pin.sym} 520 590 0 1 {name=l32 lab=vdda}
 C {lab_pin.sym} 520 650 0 1 {name=l33 lab=vdda}
 C {lab_pin.sym} 520 620 0 1 {name=l34 lab=vdda}
-T {about 0.5 pF, 60 degrees in the reset loop} 460 680 0 0 0.2 0.2 {}
+T {about 0.7 pF, 60 degrees in the reset loop} 460 680 0 0 0.2 0.2 {}
 T {reference decoupling} 240 760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 880 0 0 {name=M7 L=18 W=18 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 880 0 0 {name=l35 lab=vref}

@@ -29,17 +29,17 @@ C {lab_pin.sym} 620 -430 0 1 {name=l14 lab=vdda}
 C {lab_pin.sym} 620 -370 0 1 {name=l15 lab=vbpc}
 C {lab_pin.sym} 620 -400 0 1 {name=l16 lab=vdda}
 T {weak diode, top sources get about 0.4 V} 560 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M5 L=2 W=2.78 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M5 L=2 W=2.37 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 200 0 0 {name=l17 lab=vbn}
 C {lab_pin.sym} 220 170 0 1 {name=l18 lab=vbn}
 C {lab_pin.sym} 220 230 0 1 {name=l19 lab=degeneration_bias}
 C {lab_pin.sym} 220 200 0 1 {name=l20 lab=vssa}
-T {sink replica at 2 uA, W/11.5} 160 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 200 400 0 0 {name=R1 L=132 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {sink replica at 2 uA, W/13.5} 160 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 200 400 0 0 {name=R1 L=130 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 370 0 1 {name=l21 lab=degeneration_bias}
 C {lab_pin.sym} 200 430 0 1 {name=l22 lab=vssa}
 C {lab_pin.sym} 180 400 0 0 {name=l23 lab=vssa}
-T {11.5 x R2, sets the sink ratio} 230 390 0 0 0.2 0.2 {}
+T {13.5 x R2, sets the sink ratio} 230 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M6 L=5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 200 0 0 {name=l24 lab=vbnc}
 C {lab_pin.sym} 420 170 0 1 {name=l25 lab=vbnc}
@@ -53,12 +53,12 @@ C {lab_pin.sym} 620 230 0 1 {name=l30 lab=vssa}
 C {lab_pin.sym} 620 200 0 1 {name=l31 lab=vssa}
 T {copy of M6, feeds M4} 560 260 0 0 0.2 0.2 {}
 T {input pair and tail} 760 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=M8 L=1 W=2 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -400 0 0 {name=M8 L=1 W=2 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 -400 0 0 {name=l32 lab=bias_filtered}
 C {lab_pin.sym} 820 -430 0 1 {name=l33 lab=vdda}
 C {lab_pin.sym} 820 -370 0 1 {name=l34 lab=tail}
 C {lab_pin.sym} 820 -400 0 1 {name=l35 lab=vdda}
-T {16 units, 32 uA tail} 760 -450 0 0 0.2 0.2 {}
+T {20 units, 40 uA tail} 760 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=M9 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 -200 0 0 {name=l36 lab=inn}
 C {lab_pin.sym} 820 -230 0 1 {name=l37 lab=tail}
@@ -95,12 +95,12 @@ C {lab_pin.sym} 1180 200 0 0 {name=l56 lab=vbn}
 C {lab_pin.sym} 1220 170 0 1 {name=l57 lab=fold_mirror}
 C {lab_pin.sym} 1220 230 0 1 {name=l58 lab=degeneration_mirror}
 C {lab_pin.sym} 1220 200 0 1 {name=l59 lab=vssa}
-T {23 uA sink, 7 uA above the pair for fast recovery} 1160 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1200 400 0 0 {name=R2 L=11.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {27 uA sink, 7 uA above the pair for fast recovery} 1160 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 400 0 0 {name=R2 L=9.6 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 370 0 1 {name=l60 lab=degeneration_mirror}
 C {lab_pin.sym} 1200 430 0 1 {name=l61 lab=vssa}
 C {lab_pin.sym} 1180 400 0 0 {name=l62 lab=vssa}
-T {6 kOhm, 0.14 V drop} 1230 390 0 0 0.2 0.2 {}
+T {5 kOhm, 0.15 V drop} 1230 390 0 0 0.2 0.2 {}
 T {output side} 1360 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=M15 L=2 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -400 0 0 {name=l63 lab=mirror}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 1420 170 0 1 {name=l76 lab=fold_out}
 C {lab_pin.sym} 1420 230 0 1 {name=l77 lab=degeneration_out}
 C {lab_pin.sym} 1420 200 0 1 {name=l78 lab=vssa}
 T {matched to M14} 1360 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1400 400 0 0 {name=R3 L=11.5 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1400 400 0 0 {name=R3 L=9.6 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 370 0 1 {name=l79 lab=degeneration_out}
 C {lab_pin.sym} 1400 430 0 1 {name=l80 lab=vssa}
 C {lab_pin.sym} 1380 400 0 0 {name=l81 lab=vssa}

@@ -15,7 +15,7 @@ T {switches and package capacitor} 1860 -120 0 0 0.4 0.4 {}
 T {precharge: minimum size, X settles to vp well inside 20 ns at ss} 1960 -40 0 0 0.2 0.2 {}
 T {dump: 2x minimum W so the dummy can be half size} 1960 260 0 0 0.2 0.2 {}
 T {dummy: half the dump switch, D and S on out} 1960 560 0 0 0.2 0.2 {}
-T {C_X: MIM plus switch junctions give 20 fC at tt} 2240 360 0 0 0.2 0.2 {}
+T {C_X: MIM, its wiring and the switch junctions give 20 fC at tt, drawn} 2240 360 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=pump}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 1880 600 0 0 {name=l97 lab=dump_b}
 C {lab_pin.sym} 1920 570 0 1 {name=l98 lab=out}
 C {lab_pin.sym} 1920 630 0 1 {name=l99 lab=out}
 C {lab_pin.sym} 1920 600 0 1 {name=l100 lab=vssa}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 300 0 0 {name=C1 model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 300 0 0 {name=C1 model=cap_mim_m3_1 W=3.2 L=3.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 270 0 1 {name=l101 lab=x}
 C {lab_pin.sym} 2200 330 0 1 {name=l102 lab=vssa}
 
