@@ -10,7 +10,7 @@ IIN ?= 1e-7
 
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists synth layout pictures rtl-test unit-test test frame signoff clean
+.PHONY: all setup netlists synth layout pictures rtl-test unit-test test frame crossed signoff clean
 
 all: netlists synth layout
 
@@ -74,6 +74,21 @@ test: all rtl-test unit-test
 # one 5 us frame at tt, printing counted against injected charge
 frame: all setup
 	signoff sim signoff/tulpix.toml frame --corner tt --at iin=$(IIN)
+
+# each block's bench once at the crossed corners, outside CI
+CROSSED_CORNERS := ss_1v62_hot ff_1v62_hot ff_1v98_cold ss_passives_low ff_passives_high sf_1v62 fs_1v62
+CROSSED_BENCHES := csa_tb csa_loop noise comparator_tb pump_tb refbuf_tb refbuf_loop bias_tb
+
+crossed: all
+	@mkdir -p build/crossed
+	@status=0; \
+	for bench in $(CROSSED_BENCHES); do \
+		for corner in $(CROSSED_CORNERS); do \
+			signoff sim crossed/tulpix_crossed.toml $$bench --corner $$corner --samples 0 \
+				|| { status=1; echo "crossed: $$bench at $$corner missed a row or failed"; }; \
+		done; \
+	done 2>&1 | tee build/crossed/crossed.log; \
+	! grep -q '^crossed: ' build/crossed/crossed.log
 
 signoff: all
 	signoff run signoff/tulpix.toml

@@ -12,8 +12,8 @@ T {LVT for headroom at 1.62 V, 8 um2 each for 6 mV of trip offset without trim} 
 T {wells on the tail node to avoid body effect} 100 410 0 0 0.2 0.2 {}
 T {mirror load, L=1 for matching, W=2 keeps the first node fast} 160 700 0 0 0.2 0.2 {}
 T {second stage} 760 -120 0 0 0.4 0.4 {}
-T {4 uA source, two diode copies} 840 -60 0 0 0.2 0.2 {}
-T {same as the load device, so it carries 4 uA at balance} 840 660 0 0 0.2 0.2 {}
+T {6 uA source, three diode copies, 1.5 ns faster at ss} 840 -60 0 0 0.2 0.2 {}
+T {same as the load device, first node sits 1 mV higher at 6 uA} 840 660 0 0 0.2 0.2 {}
 T {output inverters} 1060 -120 0 0 0.4 0.4 {}
 T {minimum size, the second drives 15 fF} 1100 400 0 0 0.2 0.2 {}
 
@@ -50,7 +50,7 @@ C {lab_pin.sym} 520 570 0 1 {name=l22 lab=mirror}
 C {lab_pin.sym} 520 630 0 1 {name=l23 lab=vssa}
 C {lab_pin.sym} 520 600 0 1 {name=l24 lab=vssa}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M7 L=2 W=2 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M7 L=2 W=2 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l25 lab=ibias}
 C {lab_pin.sym} 820 -30 0 1 {name=l26 lab=vdda}
 C {lab_pin.sym} 820 30 0 1 {name=l27 lab=second}
