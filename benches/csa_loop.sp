@@ -29,7 +29,7 @@ iinject 0 feedback dc 0 ac 0
 
 * csa feedback network with its kit devices
 xcf in feedback sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1 m=1
-xcl feedback vssa sky130_fd_pr__cap_mim_m3_1 W=9 L=9 MF=1 m=1
+xcl feedback vssa sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 xreset feedback rst in vssa sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xdummy in rst_b in vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xreset_load feedback rst reset_load vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0

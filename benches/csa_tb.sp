@@ -39,7 +39,7 @@ xcmp out vth cmp_out ibias_cmp supply_cmp vssa comparator
 xgate_p gate_out cmp_out supply_cmp supply_cmp sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xgate_n gate_out cmp_out vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0
 
-* reset recovery: two more CSAs on a supply of their own, charged to 1.05 V and reset for 35 ns and 60 ns,
+* reset recovery: two more CSAs on a supply of their own, charged to 0.95 V and reset for 35 ns and 60 ns,
 * released together
 vsupply_reset supply_reset 0 {vdd}
 rsupply_reset supply_reset vdda_reset 1
@@ -47,8 +47,8 @@ vreset_short reset_short_source 0 pwl(0 {vdd} 50n {vdd} 50.5n 0 465n 0 465.5n {v
 rreset_short reset_short_source rst_short 1k
 vreset_long reset_long_source 0 pwl(0 {vdd} 50n {vdd} 50.5n 0 440n 0 440.5n {vdd} 500n {vdd} 500.5n 0)
 rreset_long reset_long_source rst_long 1k
-icharge_short in_short sensor_return pwl(0 0 150n 0 151n 0.2u 375n 0.2u 376n 0)
-icharge_long in_long sensor_return pwl(0 0 150n 0 151n 0.2u 375n 0.2u 376n 0)
+icharge_short in_short sensor_return pwl(0 0 150n 0 151n 0.2u 325n 0.2u 326n 0)
+icharge_long in_long sensor_return pwl(0 0 150n 0 151n 0.2u 325n 0.2u 326n 0)
 csensor_short in_short 0 450f
 csensor_long in_long 0 450f
 ibias_short ibias_short vssa 2u

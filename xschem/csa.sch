@@ -17,10 +17,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -200 0 0 {name=C1 model=cap_mim_m3_1 W=6.9
 C {lab_pin.sym} 300 -230 0 1 {name=l7 lab=in}
 C {lab_pin.sym} 300 -170 0 1 {name=l8 lab=out}
 T {C_f 100 fF, 10 mV a fC; top plate on the input} 340 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=9 L=9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l9 lab=out}
 C {lab_pin.sym} 300 30 0 1 {name=l10 lab=vssa}
-T {170 fF load, sets the noise bandwidth and the phase margin} 340 -50 0 0 0.2 0.2 {}
+T {135 fF load, sets the noise bandwidth and the phase margin} 340 -50 0 0 0.2 0.2 {}
 T {reset} 240 160 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 300 0 0 {name=l11 lab=rst}

@@ -72,12 +72,12 @@ C {lab_pin.sym} 1020 -170 0 1 {name=l42 lab=fold_mirror}
 C {lab_pin.sym} 1020 -200 0 1 {name=l43 lab=tail}
 T {matched to M9} 960 -250 0 0 0.2 0.2 {}
 T {mirror side} 1160 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=M11 L=2 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=M11 L=1.5 W=3.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 -400 0 0 {name=l44 lab=mirror}
 C {lab_pin.sym} 1220 -430 0 1 {name=l45 lab=vdda}
 C {lab_pin.sym} 1220 -370 0 1 {name=l46 lab=top_mirror}
 C {lab_pin.sym} 1220 -400 0 1 {name=l47 lab=vdda}
-T {L=2, low gm for noise, W=4.5 for the top of the range} 1160 -450 0 0 0.2 0.2 {}
+T {small for a fast mirror, L=1.5 for low gm and the top of the range} 1160 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -200 0 0 {name=M12 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 -200 0 0 {name=l48 lab=vbpc}
 C {lab_pin.sym} 1220 -230 0 1 {name=l49 lab=top_mirror}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 1200 430 0 1 {name=l61 lab=vssa}
 C {lab_pin.sym} 1180 400 0 0 {name=l62 lab=vssa}
 T {5 kOhm, 0.15 V drop} 1230 390 0 0 0.2 0.2 {}
 T {output side} 1360 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=M15 L=2 W=4.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -400 0 0 {name=M15 L=1.5 W=3.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 -400 0 0 {name=l63 lab=mirror}
 C {lab_pin.sym} 1420 -430 0 1 {name=l64 lab=vdda}
 C {lab_pin.sym} 1420 -370 0 1 {name=l65 lab=top_out}
