@@ -81,11 +81,10 @@ CROSSED_BENCHES := csa_tb csa_loop noise comparator_tb pump_tb refbuf_tb refbuf_
 
 crossed: all
 	@mkdir -p build/crossed
-	@status=0; \
-	for bench in $(CROSSED_BENCHES); do \
+	@for bench in $(CROSSED_BENCHES); do \
 		for corner in $(CROSSED_CORNERS); do \
 			signoff sim crossed/tulpix_crossed.toml $$bench --corner $$corner --samples 0 \
-				|| { status=1; echo "crossed: $$bench at $$corner missed a row or failed"; }; \
+				|| echo "crossed: $$bench at $$corner missed a row or failed"; \
 		done; \
 	done 2>&1 | tee build/crossed/crossed.log; \
 	! grep -q '^crossed: ' build/crossed/crossed.log
