@@ -32,7 +32,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	rm -f build/xschem/$*.raw.spice
 
 # drawn blocks, one Magic script each
-DRAWN := comparator pump
+DRAWN := comparator pump csa_ota csa
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
@@ -42,6 +42,9 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
 	@test -s $@ || (cat build/layout/$*.log; false)
+
+# the CSA reads its amplifier's layout
+build/layout/csa.gds: build/layout/csa_ota.gds
 
 # layout pictures for the documents
 pictures: layout

@@ -1,0 +1,255 @@
+# CSA layout: the amplifier as a subcell, with C_f, the load, the reset switches and the
+# decoupling drawn around it
+
+set top csa
+
+# Drawing helpers
+# Every coordinate is in um and is snapped to the 5 nm grid.
+proc grid {value} {
+    format %.3f [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc place {name cell x y} {
+    load $::top
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    identify $name
+}
+
+# A kit device centred at (x, y), with pins for the metal2 drops:
+# NAME.sJ and NAME.tJ at the lower and upper end of stripe j, NAME.gK and NAME.bK on the
+# upper and lower poly contact of gate k.
+proc fet {name type x y w l nf} {
+    place $name [magic::gencell_makecell sky130::sky130_fd_pr__$type w $w l $l nf $nf m 1 guard 0] $x $y
+    set pitch [expr {$l + 0.29}]
+    set polycont [expr {[string match pfet* $type] ? 0.32 : 0.275}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set stripe_x [expr {$x + ($j - $nf / 2.0) * $pitch}]
+        set ::pin($name.s$j) [list $stripe_x [expr {$y - $w / 2.0 + 0.18}] v]
+        set ::pin($name.t$j) [list $stripe_x [expr {$y + $w / 2.0 - 0.18}] v]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        set gate_x [expr {$x + ($k - ($nf - 1) / 2.0) * $pitch}]
+        set upper [expr {$y + $w / 2.0 + $polycont}]
+        set lower [expr {$y - $w / 2.0 - $polycont}]
+        set ::pin($name.g$k) [list $gate_x $upper h]
+        set ::pin($name.b$k) [list $gate_x $lower h]
+        # The poly contacts of a short gate are below the metal1 minimum area, so both are grown away from the device
+        rect m1 [expr {$gate_x - 0.145}] [expr {$upper - 0.115}] [expr {$gate_x + 0.145}] [expr {$upper + 0.285}]
+        rect m1 [expr {$gate_x - 0.145}] [expr {$lower - 0.285}] [expr {$gate_x + 0.145}] [expr {$lower + 0.115}]
+    }
+}
+
+# Well or substrate tap: a contact strip of height h, pins NAME.s and NAME.t at its ends
+proc tap {name kind x y h} {
+    set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
+    set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set half [expr {$h / 2.0}]
+    rect $diffusion [expr {$x - 0.205}] [expr {$y - $half - 0.12}] [expr {$x + 0.205}] [expr {$y + $half + 0.12}]
+    rect li [expr {$x - 0.085}] [expr {$y - $half - 0.08}] [expr {$x + 0.085}] [expr {$y + $half + 0.08}]
+    rect $contact [expr {$x - 0.085}] [expr {$y - $half}] [expr {$x + 0.085}] [expr {$y + $half}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - $half}] [expr {$x + 0.085}] [expr {$y + $half}]
+    rect m1 [expr {$x - 0.115}] [expr {$y - $half - 0.06}] [expr {$x + 0.115}] [expr {$y + $half + 0.06}]
+    set ::pin($name.s) [list $x [expr {$y - $half + 0.12}] v]
+    set ::pin($name.t) [list $x [expr {$y + $half - 0.12}] v]
+}
+
+# via1 with its extra enclosure along a stripe (v) or across a gate contact (h)
+proc via1 {x y orient} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    if {$orient eq "v"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    } else {
+        rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    }
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+}
+
+# A metal3 track at height y, reached from each pin by a metal2 drop
+proc track {y pins extra_x} {
+    set xs $extra_x
+    foreach name $pins {
+        lassign $::pin($name) x pin_y orient
+        via1 $x $pin_y $orient
+        rect m2 [expr {$x - 0.13}] [expr {min($y, $pin_y)}] [expr {$x + 0.13}] [expr {max($y, $pin_y)}]
+        via2 $x $y
+        lappend xs $x
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.21}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.21}]
+    rect m3 $x1 [expr {$y - 0.17}] $x2 [expr {$y + 0.17}]
+    return [list $x1 $x2]
+}
+
+# A net on one or more tracks, given as channel and pins, joined by metal4 risers at the
+# x positions given. A net on one track is only stretched to those positions.
+proc net {name tracks {risers {}}} {
+    set levels {}
+    foreach {channel pins} $tracks {
+        set y $::level($channel)
+        set ::span($name,$channel) [track $y $pins $risers]
+        lappend levels $y
+    }
+    if {[llength $levels] < 2} { return }
+    foreach x $risers {
+        set y1 [tcl::mathfunc::min {*}$levels]
+        set y2 [tcl::mathfunc::max {*}$levels]
+        rect m4 [expr {$x - 0.165}] [expr {$y1 - 0.165}] [expr {$x + 0.165}] [expr {$y2 + 0.165}]
+        foreach y $levels { via3 $x $y }
+    }
+}
+
+# A cap_mim_m3_1 unit with its capacitor centred at (x, y). The kit centres capacitor and
+# bottom-plate contact together, so the capacitor sits 0.73 um left of the cell origin and
+# the contact strip, on metal4, lies at its right.
+proc mim {name x y w} {
+    place $name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w] [expr {$x + 0.73}] $y
+}
+
+proc port {name layer x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    label $name c $layer
+}
+
+drc off
+snap internal
+gds read build/layout/csa_ota.gds
+cellname create $top
+load $top
+
+# Amplifier at the origin
+place ota csa_ota 0 0
+
+# Reference decoupling, XM7 as two devices left of the amplifier in one vdda well, with a
+# tall tap at each side
+fet XM7a pfet_01v8 -11.8 -21.6 18 18 1
+fet XM7b pfet_01v8 -11.8 -2.0 18 18 1
+tap ntap_left n -21.7 -11.8 37
+tap ntap_right n -1.9 -11.8 37
+rect nwell -22.1 -31.3 -1.5 7.8
+foreach y {-21.6 -2.0} {
+    rect m1 -21.815 [expr {$y - 0.15}] -20.83 [expr {$y + 0.15}]
+    rect m1 -2.77 [expr {$y - 0.15}] -1.785 [expr {$y + 0.15}]
+}
+
+# vref joins the facing gate contacts of the two halves in the gap between them
+rect m1 -11.945 -12.395 -11.655 -11.205
+
+# Capacitors
+# C_f above the input pair, the load to its right above out, each with a dummy of its own
+# size on its far side. The dummy by C_f sits on vdda, which the switch row's vdda riser
+# brings through its top plate. The load and its dummy share their bottom plates on vssa.
+mim XC1 9.6 14.2 6.9
+mim XC2 21.27 14.2 9
+mim dummy_f -0.53 14.2 6.9
+mim dummy_load 32.77 14.2 9
+
+# dummy top plates tied to their bottom-plate strips, bottom plates of the load and its
+# dummy joined
+rect m4 2.5 13.7 4.56 14.7
+rect m4 37.0 13.7 38.91 14.7
+rect m3 27.3 9.5 28.2 18.9
+
+# Reset switches and inverter in a row above C_f, the inverter on the far side from the
+# input so that rst_b stays short
+tap ntap_inverter n 2.0 23.0 1.0
+fet XM3 pfet_01v8 3.2 23.0 0.84 0.15 1
+tap ptap_inverter p 4.6 23.0 1.0
+fet XM4 nfet_01v8 5.6 23.0 0.42 0.15 1
+fet XM2 nfet_01v8 8.8 23.0 1 0.15 1
+fet XM1 nfet_01v8 10.3 23.0 2 0.15 1
+fet XM5 nfet_01v8 11.8 23.0 1 0.15 1
+tap ptap_switch p 13.1 23.0 1.5
+rect nwell 1.5 22.1 3.85 23.9
+
+# Reset load capacitor right of the capacitors, over the vdda track of the amplifier.
+# Its tap is strapped to a stripe, because a drop of its own would land too close to
+# those of the amplifier.
+tap ntap_load n 40.805 14.2 8
+fet XM6 pfet_01v8_lvt 46.2 14.2 9 9 1
+rect nwell 40.4 9.2 51.4 19.2
+rect m1 40.69 14.05 41.67 14.35
+
+# Tracks
+# m_vdda and m_vref continue the amplifier's top tracks to the left, b1 and b2 lie under
+# the switch row and t1 to t3 over it.
+array set level {
+    m_vref 7.0 m_vdda 7.7
+    b2 20.4 b1 21.1
+    t1 25.2 t2 25.9 t3 26.6
+}
+
+# Gates of L = 0.15 um go up and their stripes down.
+net in {b2 {XM2.s0 XM2.s1 XM1.s0}} 9.6
+net out {b1 {XM1.s1 XM5.s0}} 14.45
+net reset_load {b2 {XM5.s1 XM6.g0}}
+net rst {t1 {XM3.g0 XM4.g0 XM1.g0 XM5.g0}}
+net rst_b {b1 {XM3.s0 XM4.s1} t2 {XM2.g0}} 6.9
+net vdda {m_vdda {ntap_left.t XM7b.t0 XM7b.t1 ntap_right.t} b2 {ntap_inverter.s XM3.s1}} 0.0
+track $level(m_vdda) {XM6.s0 XM6.s1} {}
+net vssa {b2 {ptap_inverter.s XM4.s0} t3 {ptap_switch.t}} 5.02
+
+# The vdda track of XM7 joins the amplifier's
+rect m3 -1.9 7.53 -0.6 7.87
+
+# vref from the amplifier's inp track to the upper gate contact of XM7b
+via1 -3.5 7.32 h
+rect m2 -3.63 7.0 -3.37 7.32
+via2 -3.5 7.0
+rect m3 -3.71 6.83 -0.6 7.17
+
+# in: the amplifier's inn track, up on metal4 to the top plate of C_f and on to the switches
+via3 11.3 6.3
+rect m4 11.135 6.135 11.465 11.2
+rect m4 9.435 17.2 9.765 20.565
+via3 9.6 20.4
+
+# out: from the amplifier up into the load's top plate, across to the bottom-plate strip of
+# C_f, and up that strip to the switch row
+rect m4 22.835 8.4 23.165 10.3
+rect m4 14.3 13.95 17.2 14.45
+rect m4 14.285 17.5 14.615 21.265
+via3 14.45 21.1
+
+# vssa: the amplifier's riser meets the bottom-plate strip of the load, which continues up
+# to t3
+rect m4 27.005 8.4 27.335 9.8
+rect m4 27.005 18.6 27.335 26.765
+via3 27.17 26.6
+rect m3 13.0 26.43 27.38 26.77
+
+# ibias leaves the amplifier's ibias track on metal4
+via3 90.6 6.3
+rect m4 90.435 6.135 90.765 9.0
+
+# Ports
+port in m3 [expr {[lindex $span(in,b2) 0] + 0.02}] $level(b2)
+port out m3 [expr {[lindex $span(out,b1) 0] + 0.02}] $level(b1)
+port vref m3 -3.69 $level(m_vref)
+port rst m3 [expr {[lindex $span(rst,t1) 0] + 0.02}] $level(t1)
+port ibias m4 90.6 8.8
+port vdda m3 [expr {[lindex $span(vdda,m_vdda) 0] + 0.02}] $level(m_vdda)
+port vssa m3 [expr {[lindex $span(vssa,t3) 0] + 0.02}] $level(t3)
+
+# Output
+file mkdir build/layout
+select top cell
+gds write build/layout/$top.gds
+quit -noprompt
