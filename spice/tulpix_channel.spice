@@ -13,5 +13,5 @@ xbias iref ib_csa ib_cmp ib_buf vdda vssa bias
 xsequencer clk rst_n enable comp pump pump_strobe vddd vssd pump_ctrl
 
 * estimated wiring of the blocks not drawn yet
-xwires in out vref vp ib_csa ib_cmp ib_buf clk vssa vssd tulpix_wires
+xwires vp ib_csa ib_cmp ib_buf clk vssa vssd tulpix_wires
 .ends tulpix_channel

@@ -1,11 +1,6 @@
 * Estimated wire loads of the Tulpix channel
 * Each capacitor is dropped when the block that owns its net is drawn and extracted.
-.subckt tulpix_wires in out vref vp ib_csa ib_cmp ib_buf clk vssa vssd
-
-* csa
-cin in vssa 10f
-cout out vssa 15f
-cvref vref vssa 20f
+.subckt tulpix_wires vp ib_csa ib_cmp ib_buf clk vssa vssd
 
 * reference buffer output and sequencer clock
 cvp vp vssa 20f
