@@ -172,8 +172,11 @@ Layout
 
 The comparator and the pump are drawn by layout/comparator.tcl and layout/pump.tcl. Each
 places the kit's device generators in one row, with gate pins going up to metal3 tracks in
-a channel above the row and source and drain pins going down to a channel below it.
-Figures come from the analog configurations of the two blocks on Magic's extraction
+a channel above the row and source and drain pins going down to a channel below it. The
+CSA is drawn as two leaves: layout/csa_ota.tcl draws its amplifier as a pmos row over an
+nmos row with tracks above, between and below them, and layout/csa.tcl places that layout
+as a subcell and draws the capacitors, the reset switches and the decoupling around it.
+Figures come from the analog configurations of the blocks on Magic's extraction
 (parasitics "c").
 
 Unwired poly contacts below the metal1 minimum area
@@ -230,3 +233,44 @@ Package raised by the wiring of x
    to bring the drawn package back to 20 fC at tt. A trial of the pump's configuration with
    every unit at 3.2 um x 3.2 um in both the schematic and the layout, not kept in the
    project, gave 19.8 fC at tt, 22.6 fC at ss_cold and 17.4 fC at ff_hot and signed off.
+
+CSA level cut off from its amplifier
+   The first CSA layout failed LVS twice. The vdda track of the decoupling XM7 ended 0.9 um
+   short of the amplifier's vdda track, so the amplifier's well, sources and bodies came out
+   as a net of their own. The metal4 from the top plate of C_f up to the switch row had no
+   via3 at its upper end, so in was split between C_f and the switches. Both joins are now
+   drawn, and the amplifier leaves its vdda and inp tracks running to its left edge, where
+   the CSA level continues them.
+
+Metal3 piece below the minimum area, again
+   The fold_out piece between the drain of XM18 and its metal4 riser was 0.67 um long
+   (0.23 um², met3.6 in Magic and m3.6 in KLayout). The riser now sits 0.3 um further out.
+
+CSA settling slowed by the wiring of the folded cascode
+   The first drawn CSA settled in 42.2 ns at tt in csa_tb, against 29.8 ns on the schematic.
+   The step itself hardly changed. After a package the schematic's output undershoots its
+   final value by 1.05 mV, and the drawn one by 2.2 mV. The settling time ends at the last
+   sample outside 2 mV, so it jumps by about 10 ns once the undershoot passes 2 mV.
+   Removing the extracted capacitances of one net at a time showed that the mirror node
+   (the gates of XM11 and XM15) costs 0.09 mV of undershoot for each fF, three times more
+   than any other node of the amplifier. The first layout had 9.3 fF on it, because the
+   rows were centred on their tallest devices and mirror reached XM13 through two tracks
+   and a riser.
+   The input pair now sits over the folding sinks, XM13 and XM17 are raised into the channel
+   between the rows with the drain of XM13 straight under that of XM12, the mirror gates
+   have contacts on their lower side only and are strapped on metal1 to that drain, and the
+   drain of XM15 is strapped to the source of XM16. Mirror is down to 6.3 fF, and the
+   settling is 38.6 ns at tt, 27.4 ns at ss_cold and 32.4 ns at ff_hot against the
+   configuration's 40 ns. The undershoot at tt is still 2.0 mV, so that figure sits on the
+   edge of its window, and a few more fF on the mirror node or across C_f would move it by
+   about 10 ns. Most of what is left lies inside the devices (gate to stripe and stripe to
+   stripe), where the layout cannot reach it.
+
+Magic's fringe capacitance across C_f
+   Magic gives a lone 6.9 um x 6.9 um cap_mim_m3_1 4.7 fF from its top plate to its own
+   bottom plate, on top of the device, which the kit's model (an area term only) does not
+   hold. With the wiring, the drawn CSA has 5.5 fF between in and out, so C_f acts as about
+   105 fF. The residual gain reads 105.8 fC/V at tt against 100.3 fC/V on the schematic, and
+   csa_loop's check of its rebuilt feedback network against the csa cell now differs by
+   5.5%. The channel calibrates its gain, so the counted charge does not depend on it. The
+   same fringe adds about 8.7 fF to the 9 um load, which damps the loop.

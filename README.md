@@ -31,9 +31,9 @@ own.
 ## Results
 
 Every figure comes from `signoff run signoff/tulpix.toml` on the schematic netlists with
-estimated wire loads. The comparator and the pump have since been drawn (layout/), and
-signoff/tulpix.toml now simulates their extracted netlists. The table has not been rerun
-with them. signoff/comparator.toml and signoff/pump.toml judge the two drawn blocks.
+estimated wire loads. The comparator, the pump and the CSA have since been drawn (layout/),
+and signoff/tulpix.toml now simulates their extracted netlists. The table has not been rerun
+with them. Each drawn block has a configuration of its own, listed below the table.
 
 | row | limit | figure | bench and where |
 |---|---|---|---|
@@ -56,6 +56,18 @@ while the dump switch is open (doc/failures.rst has the numbers). The pump cycle
 80 ns on the schematic with less than 1 ns to spare, so the drawn CSA and pump must add
 little to the input and output nodes. A 5 us frame, calibration included, takes 1.4 to 2.2
 CPU minutes on the schematic at 0.02 uA to 0.2 uA.
+
+The drawn blocks are judged on their DRC, their LVS and one row on their extracted
+netlists. The CSA is drawn as its amplifier, which csa_loop benches alone, and the block
+around it. Wiring is all the capacitance that Magic extracts outside the devices, supply to
+supply included.
+
+| configuration | row | figure (tt, ss_cold, ff_hot) | area | wiring |
+|---|---|---|---|---|
+| signoff/comparator.toml | delay, at most 12 ns | 10.8, 11.7, 9.7 ns | 517 um² | 65 fF |
+| signoff/pump.toml | package, 16 fC to 24.5 fC | 19.8, 22.5, 17.4 fC | 862 um² | 84 fF |
+| signoff/csa_ota.toml | phase_margin, at least 60 deg | 69.4, 69.4, 70.1 deg | 3694 um² | 288 fF |
+| signoff/csa.toml | settling, at most 40 ns | 38.6, 27.4, 32.4 ns | 6698 um² | 461 fF |
 
 Rows that are not met, and the parts that are not built yet, are listed in
 `signoff/pending` with their reasons. The pump-cycle stretch row (65 ns) is missed by 14 ns.
