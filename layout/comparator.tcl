@@ -123,16 +123,16 @@ fet XM56 nfet_01v8 27.6 0 2 1 2
 fet XM8 nfet_01v8 30.5 0 2 1 1
 fet XM10 nfet_01v8 32.3 0 0.42 0.15 1
 fet XM9 pfet_01v8 33.6 0 0.84 0.15 1
-fet XM7 pfet_01v8_lvt 37.4 0 2 2 2
-fet XM11 pfet_01v8 41.2 0 0.84 0.15 1
-tap ntap_right n 42.5 0 1.5
-fet XM12 nfet_01v8 43.65 0 0.42 0.15 1
-tap ptap_right p 44.8 0 1.5
+fet XM7 pfet_01v8_lvt 38.545 0 2 2 3
+fet XM11 pfet_01v8 43.49 0 0.84 0.15 1
+tap ntap_right n 44.79 0 1.5
+fet XM12 nfet_01v8 45.94 0 0.42 0.15 1
+tap ptap_right p 47.09 0 1.5
 
 # Wells
 rect nwell 0.1 -1.2 13.1 1.2
 rect nwell 14.4 -2.2 24.8 2.2
-rect nwell 33.05 -1.2 42.9 1.2
+rect nwell 33.05 -1.2 45.19 1.2
 
 # Input pair fingers: dummy, then A B B A by drain, then dummy (A is XM3, B is XM4).
 # Each dummy gate is tied through its lower poly contact to the outer tail stripe.
@@ -156,10 +156,10 @@ net first {} {pair.s2 pair.s8 XM56.s2 XM8.b0}
 net mirror {} {pair.s4 pair.s6 XM56.s0 XM56.b0 XM56.b1}
 net tail {} {XM21.s1 XM21.s3 ntap_tail_left pair.s0 pair.s1 pair.s3 pair.s5 pair.s7 pair.s9 pair.s10
     ntap_tail_right}
-net second {XM8.t1 XM10.g0 XM9.g0 XM7.t1} {}
-net inverted {XM11.g0 XM12.g0} {XM10.s1 XM9.s0} 41.95
+net second {XM8.t1 XM10.g0 XM9.g0 XM7.t1 XM7.t3} {}
+net inverted {XM11.g0 XM12.g0} {XM10.s1 XM9.s0} 44.24
 net out {} {XM11.s1 XM12.s0}
-net ibias {} {XM21.b0 XM21.b1 XM21.b2 XM21.b3 XM21.b4 XM21.s5 XM7.b0 XM7.b1}
+net ibias {} {XM21.b0 XM21.b1 XM21.b2 XM21.b3 XM21.b4 XM21.s5 XM7.b0 XM7.b1 XM7.b2}
 net vdda {} {ntap_left XM21.s0 XM21.s2 XM21.s4 XM9.s1 XM7.s0 XM7.s2 XM11.s0 ntap_right}
 net vssa {} {ptap XM56.s1 XM8.s0 XM10.s0 XM12.s1 ptap_right}
 
