@@ -172,9 +172,10 @@ Layout
 
 The comparator and the pump are drawn by layout/comparator.tcl and layout/pump.tcl. Each
 places the kit's device generators in one row, with gate pins going up to metal3 tracks in
-a channel above the row and source and drain pins going down to a channel below it.
-Figures come from the analog configurations of the two blocks on Magic's extraction
-(parasitics "c").
+a channel above the row and source and drain pins going down to a channel below it. The
+comparator keeps only its inputs, ibias and supplies in these channels, and wires its
+high-impedance nodes over and beside the row. Figures come from the analog configurations
+of the two blocks on Magic's extraction (parasitics "c").
 
 Unwired poly contacts below the metal1 minimum area
    The generators put a poly contact at both ends of every gate. An L = 0.15 um gate has a
@@ -210,11 +211,34 @@ Comparator slowed by wiring around the second stage
    inverted, and the first inverter multiplies that coupling by its gain. Its current
    source also coupled the 4 uA stage's swing back into ibias. The inverters now sit across
    the boundary of their own well next to the second stage, inverted reaches the second
-   inverter outside the span of second, ibias runs in the lower channel, and the sources of
-   XM7 is drawn as two fingers on one drain stripe. The delay is 9.92 ns at tt, 11.01 ns at ss_cold and
+   inverter outside the span of second, ibias runs in the lower channel, and XM7 is drawn
+   as two fingers on one drain stripe. The delay is 9.92 ns at tt, 11.01 ns at ss_cold and
    8.82 ns at ff_hot (8.38 ns, 9.03 ns and 7.39 ns on the schematic). The layout with no
    wiring capacitance gives 8.4 ns at ss_cold, so most of the rest is the 6.8 fF on first,
    of which 1.5 fF is between the drain and tail stripes inside the input pair.
+
+Comparator slowed by the channel wiring of first and second
+   With XM7 at three units (6 uA) the schematic gives 8.37 ns at ss_cold in comparator_tb.
+   The layout of the previous entry with XM7 drawn as three fingers gave 10.56 ns at ss_cold
+   on its extracted netlist (9.33 ns at tt and 7.54 ns at ff_hot, against 7.56 ns and
+   6.28 ns on the schematic), with 69.4 fF of wiring. Taking the wiring capacitances of one
+   net at a time out of that netlist saved 1.66 ns on first, 0.97 ns on second, 0.61 ns on
+   tail and 0.46 ns on inverted. Every stripe faced its neighbours in metal1 along its whole
+   length, and first and second reached metal3 tracks of 13 um and 11 um through metal2
+   drops. The drops of first ran between the drops of tail, and its track ran beside those
+   of tail and mirror.
+
+   Each stripe is now contacted only where it is wired. The tail stripes drop in metal1 to
+   one strap under the row, first runs straight over the row in metal4 and mirror in metal3,
+   and XM3 takes the inner fingers of the ABBA pair so that the two drains of first sit side
+   by side. XM7 is placed above the second stage and the inverters, so second is one short
+   metal1 wire, and inverted and out are metal1 wires under and over the inverters. ibias
+   reaches XM7 on a track of its own above the row. The wiring is 45.7 fF, and the extracted
+   netlist gives 8.03 ns at tt, 9.11 ns at ss_cold and 6.36 ns at ff_hot in comparator_tb.
+   Without any wiring capacitance it gives 7.80 ns at ss_cold. Of the 1.3 ns that remain,
+   0.86 ns is on first, mostly its own stripes in the pair and the gate of XM8, and 0.43 ns
+   on second. Metal4 for first saved 0.1 fF and 0.06 ns over metal3, while mirror was
+   slower in metal4 than in metal3.
 
 Package raised by the wiring of x
    The first drawn pump had C_X at the centre of a 3 x 3 array with x leaving between the
