@@ -157,15 +157,15 @@ rect m1 -11.945 -12.395 -11.655 -11.205
 # size on its far side. The dummy by C_f sits on vdda, which the switch row's vdda riser
 # brings through its top plate. The load and its dummy share their bottom plates on vssa.
 mim XC1 9.6 14.2 6.9
-mim XC2 21.27 14.2 9
+mim XC2 21.77 14.2 8
 mim dummy_f -0.53 14.2 6.9
-mim dummy_load 32.77 14.2 9
+mim dummy_load 32.27 14.2 8
 
 # dummy top plates tied to their bottom-plate strips, bottom plates of the load and its
 # dummy joined
 rect m4 2.5 13.7 4.56 14.7
-rect m4 37.0 13.7 38.91 14.7
-rect m3 27.3 9.5 28.2 18.9
+rect m4 35.9 13.7 37.91 14.7
+rect m3 27.3 10.0 28.2 18.4
 
 # Reset switches and inverter in a row above C_f, the inverter on the far side from the
 # input so that rst_b stays short
@@ -223,15 +223,15 @@ via3 9.6 20.4
 
 # out: from the amplifier up into the load's top plate, across to the bottom-plate strip of
 # C_f, and up that strip to the switch row
-rect m4 22.835 8.4 23.165 10.3
-rect m4 14.3 13.95 17.2 14.45
+rect m4 22.835 8.4 23.165 10.8
+rect m4 14.3 13.95 18.2 14.45
 rect m4 14.285 17.5 14.615 21.265
 via3 14.45 21.1
 
 # vssa: the amplifier's riser meets the bottom-plate strip of the load, which continues up
 # to t3
-rect m4 27.005 8.4 27.335 9.8
-rect m4 27.005 18.6 27.335 26.765
+rect m4 27.005 8.4 27.335 10.3
+rect m4 27.005 18.1 27.335 26.765
 via3 27.17 26.6
 rect m3 13.0 26.43 27.38 26.77
 

@@ -164,7 +164,7 @@ fet pair pfet_01v8_lvt 9.6 0 10 0.5 6
 tap ntap_pair_right n 12.72 0 9
 tap ntap_a n 15.105 0 9
 fet XM12 pfet_01v8_lvt 16.5 0 8 1 1
-fet XM11_15 pfet_01v8_lvt 20.55 0 3 2 2 bottom
+fet XM11_15 pfet_01v8_lvt 20.05 0 3.4 1.5 2 bottom
 fet XM16 pfet_01v8_lvt 24.6 0 8 1 1
 fet XM4 pfet_01v8_lvt 27.75 0 0.42 2.5 1
 tap ntap_b n 29.9 0 9
@@ -197,7 +197,7 @@ fet XM17 nfet_01v8 20.92 -12.4 8 1.5 1
 tap ptap_c p 22.565 -19.2 14
 fet XM5 nfet_01v8 24.45 -19.2 2.37 2 1
 snake XR1 32.35 -19.2
-fet XM6 nfet_01v8 41.75 -19.2 0.42 5 1
+fet XM6 nfet_01v8 41.75 -19.2 0.5 5 1
 tap ptap_d p 45.145 -19.2 14
 fet XM7 nfet_01v8 48.55 -19.2 0.42 5 1
 fet XM21 nfet_01v8 55.45 -19.2 6 6 1
@@ -216,8 +216,8 @@ foreach {stripe gate} {0 0 6 5} {
 # Top mirror gates: their lower contacts are strapped on metal1 under the stripes of XM11_15
 # to the drain stripe of XM12, which drops straight onto the drain of XM13 below it. The
 # drain of XM15 is strapped to the source stripe of XM16 over the gap between them.
-rect m1 17.03 -2.045 21.84 -1.815
-rect m1 22.725 1.1 24.07 1.33
+rect m1 17.03 -2.245 21.09 -2.015
+rect m1 21.725 1.1 24.07 1.33
 lassign $pin(XM12.s1) mirror_x mirror_top
 rect m2 [expr {$mirror_x - 0.13}] [lindex $pin(XM13.t0) 1] [expr {$mirror_x + 0.13}] $mirror_top
 via1 $mirror_x $mirror_top v

@@ -66,8 +66,8 @@ supply included.
 |---|---|---|---|---|
 | signoff/comparator.toml | delay, at most 12 ns | 10.8, 11.7, 9.7 ns | 517 um² | 65 fF |
 | signoff/pump.toml | package, 16 fC to 24.5 fC | 19.8, 22.5, 17.4 fC | 862 um² | 84 fF |
-| signoff/csa_ota.toml | phase_margin, at least 60 deg | 69.4, 69.4, 70.1 deg | 3694 um² | 288 fF |
-| signoff/csa.toml | settling, at most 40 ns | 38.6, 27.4, 32.4 ns | 6698 um² | 461 fF |
+| signoff/csa_ota.toml | phase_margin, at least 60 deg | 70.9, 70.7, 71.7 deg | 3694 um² | 288 fF |
+| signoff/csa.toml | settling, at most 40 ns | 30.6, 28.2, 34.0 ns | 6698 um² | 459 fF |
 
 Rows that are not met, and the parts that are not built yet, are listed in
 `signoff/pending` with their reasons. The pump-cycle stretch row (65 ns) is missed by 14 ns.
