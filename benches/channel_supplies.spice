@@ -1,4 +1,4 @@
-* Bench supplies, references and pump clock of the Tulpix channel
+* Bench supplies and references of the Tulpix channel and its analog level
 
 * supplies, each through its own source impedance
 vdda_source vdda_s 0 {vdd}
@@ -25,10 +25,6 @@ cvp vp_in 0 1p
 iref_source vdda iref 5u
 rref_source vdda iref 100meg
 cref iref 0 1p
-
-* pump clock, 100 MHz, rising edges at 5 ns + k 10 ns
-vclk_source clk_s 0 pulse(0 {vdd} 4.9n 0.2n 0.2n 4.8n 10n)
-rclk clk_s clk 50
 
 * sensor: 200 fF detector, 250 fF bump, pad and routing; its currents come with the pulses
 csensor in 0 200f

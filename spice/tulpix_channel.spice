@@ -1,17 +1,11 @@
-* Tulpix channel: analog leaves, pump sequencer and wire loads
+* Tulpix channel: analog level, pump sequencer and clock wire
 .subckt tulpix_channel in out vref vth vp_in iref rst clk rst_n enable comp pump pump_strobe
 + vdda vssa vddd vssd
 
-* analog leaves
-xcsa in out vref rst ib_csa vdda vssa csa
-xcomparator out vth comp ib_cmp vdda vssa comparator
-xpump pump vp in vdda vssa pump
-xrefbuf vp_in vp ib_buf vdda vssa refbuf
-xbias iref ib_csa ib_cmp ib_buf vdda vssa bias
+xanalog in out vref vth vp_in iref rst comp pump vdda vssa vssd tulpix_analog
 
 * pump sequencer, sky130_fd_sc_hd cells
 xsequencer clk rst_n enable comp pump pump_strobe vddd vssd pump_ctrl
 
-* estimated wiring until the blocks are drawn
-xwires in out vref vth comp pump vp ib_csa ib_cmp ib_buf clk vssa vssd tulpix_wires
+xclock_wire clk vssd tulpix_clock_wire
 .ends tulpix_channel

@@ -1,0 +1,13 @@
+* Tulpix analog level: the five leaves and their wire loads
+.subckt tulpix_analog in out vref vth vp_in iref rst comp pump vdda vssa vssd
+
+* analog leaves
+xcsa in out vref rst ib_csa vdda vssa csa
+xcomparator out vth comp ib_cmp vdda vssa comparator
+xpump pump vp in vdda vssa pump
+xrefbuf vp_in vp ib_buf vdda vssa refbuf
+xbias iref ib_csa ib_cmp ib_buf vdda vssa bias
+
+* estimated wiring until the blocks are drawn
+xwires in out vref vth comp pump vp ib_csa ib_cmp ib_buf vssa vssd tulpix_wires
+.ends tulpix_analog
