@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tulpix import bench, protocol  # noqa: E402
-from tulpix.measure import count_edges  # noqa: E402
+from tulpix.measure import count_edges, logic_threshold  # noqa: E402
 
 # one fixed pulse train for each mean current
 SEEDS = {2e-8: 2001, 1e-7: 1001, 2e-7: 2002, 6e-7: 6001}
@@ -19,10 +19,10 @@ def measure():
     pulses = protocol.frame_pulses(current, seed)
     waves, cpu = bench.run("frame", protocol.frame_tracks(), pulses,
                            protocol.FRAME_END + 10e-9)
-    gain, package, _ = protocol.calibrate(waves, pulses)
+    gain, package, _ = protocol.CALIBRATION.measure(waves, pulses)
     error, pumps, counted, injected = protocol.frame_error(waves, pulses, gain, package)
-    held = count_edges(waves["time"], waves["pump_strobe"], protocol.strobe_threshold(waves),
-                       protocol.CALIBRATION_END, protocol.BASELINE)
+    held = count_edges(waves["time"], waves["pump_strobe"], logic_threshold(waves["pump_strobe"]),
+                       protocol.CALIBRATION.end, protocol.BASELINE)
 
     return {
         "charge_error_pct": abs(error),

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tulpix package bench: the calibration alone, four pumps each after one package of input."""
+"""Tulpix package bench: the calibration on the analog level, `pump` driven from the bench."""
 
 import sys
 from pathlib import Path
@@ -10,13 +10,12 @@ from tulpix import bench, protocol  # noqa: E402
 
 
 def measure():
-    pulses = protocol.calibration_pulses()
-    waves, cpu = bench.run("package", protocol.CALIBRATION_TRACKS, pulses,
-                           protocol.CALIBRATION_END)
-    gain, package, packages = protocol.calibrate(waves, pulses)
+    calibration = protocol.CALIBRATION
+    pulses = calibration.pulses()
+    waves, cpu = bench.run_block("package", calibration.block_tracks(), pulses, calibration.end)
+    gain, package, _ = calibration.measure(waves, pulses)
     return {
         "package_fc": package * 1e15,
-        "package_spread_fc": (max(packages) - min(packages)) * 1e15,
         "gain_fc_per_v": gain * 1e15,
         "cpu_s": cpu,
     }

@@ -7,26 +7,36 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tulpix import bench, protocol  # noqa: E402
-from tulpix.measure import worst  # noqa: E402
+from tulpix.measure import linear_range, worst  # noqa: E402
+
+
+def block_levels():
+    """Gain, baseline, threshold and package, then the CSA's linear range, on the analog level."""
+    calibration = protocol.CALIBRATION
+    pulses = calibration.pulses()
+    fall = protocol.range_pulses(calibration.end, pulses)
+    tracks = calibration.block_tracks()
+    tracks["rst"] += protocol.range_tracks(calibration.end)
+    waves, cpu = bench.run_block("pump_cycle_levels", tracks, pulses,
+                                 calibration.end + protocol.RANGE_LENGTH, lines=[fall])
+    gain, package, _ = calibration.measure(waves, pulses)
+    baseline, threshold = protocol.settled_levels(waves)
+    linear = linear_range(waves["time"], waves["out"], *protocol.range_windows(calibration.end))
+    return gain, package, baseline, threshold, linear, cpu
 
 
 def measure():
-    # the instance's gain, baseline and package size the injections and the 1% window
-    pulses = protocol.calibration_pulses()
-    waves, cpu_first = bench.run("pump_cycle_calibration", protocol.CALIBRATION_TRACKS,
-                                 pulses, protocol.CALIBRATION_END)
-    gain, package, _ = protocol.calibrate(waves, pulses)
-    baseline, threshold = protocol.settled_levels(waves)
-
+    gain, package, baseline, threshold, linear, cpu_levels = block_levels()
     pulses = protocol.cycle_pulses(gain, baseline, threshold)
-    waves, cpu = bench.run("pump_cycle", protocol.cycle_tracks(), pulses,
-                           protocol.CYCLE_SLOTS[-1] + 301 * protocol.NS)
-    cycles, after = protocol.pump_cycles(waves, pulses, 0.01 * package / gain)
+    waves, cpu = bench.run("pump_cycle", protocol.cycle_tracks(), pulses, protocol.CYCLE_END)
+    cycles, after = protocol.pump_cycles(waves, pulses, 0.01 * package / gain, linear)
     return {
         "cycle_ns": worst(cycles) * 1e9,
         "shortest_cycle_ns": min(cycles) * 1e9,
         "input_after_crossing_ns": worst(after) * 1e9,
-        "cpu_s": cpu_first + cpu,
+        "out_low_v": linear[0],
+        "out_high_v": linear[1],
+        "cpu_s": cpu_levels + cpu,
     }
 
 

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from tulpix import protocol
-from tulpix.measure import (MeasurementError, count_edges, load_wrdata, rising_edges,
-                            settling_time, step, worst)
+from tulpix.measure import (MeasurementError, check_inside, count_edges, linear_range,
+                            load_wrdata, logged_value, rising_edges, settling_time, step, worst)
 from tulpix.sensor import PHOTON_CHARGE, Pulses
 
 NS = 1e-9
@@ -21,18 +21,19 @@ TAU = 8 * NS
 LATENCY = 25 * NS
 
 
-def csa_waves(pulses, pumps, package, feedback=C_F, clip=None, stop=2400 * NS):
+def csa_waves(pulses, pumps, package, feedback=C_F, clip=None, stop=2400 * NS,
+              resets=None):
     """Ideal CSA output for an input pulse train and pumps at given times."""
     time = np.arange(0.0, stop, 0.25 * NS)
     current = pulses.current(time) + protocol.LEAKAGE
     charge = np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))))
     out = 0.5 + charge / feedback
-    strobe = np.zeros_like(time)
+    pump = np.zeros_like(time)
     for when in pumps:
         settle = 1.0 - np.exp(-np.clip(time - when, 0.0, None) / TAU)
         out -= package / feedback * settle
-        strobe[(time >= when) & (time < when + 10 * NS)] = 1.8
-    resets = protocol.CALIBRATION_TRACKS["rst"]
+        pump[(time >= when) & (time < when + 30 * NS)] = 1.8
+    resets = resets if resets is not None else protocol.CALIBRATION.resets()
     for (reset_start, _), (reset_end, _) in zip(resets[0::2], resets[1::2]):
         after = time >= reset_end
         level = np.interp(reset_end, time, out)
@@ -40,54 +41,112 @@ def csa_waves(pulses, pumps, package, feedback=C_F, clip=None, stop=2400 * NS):
         out[(time >= reset_start) & (time < reset_end)] = 0.5
     if clip is not None:
         out = np.minimum(out, clip)
-    return {"time": time, "out": out, "pump_strobe": strobe, "vth": np.full_like(time, 0.6)}
+    return {"time": time, "out": out, "pump": pump, "pump_strobe": pump,
+            "vth": np.full_like(time, 0.6)}
 
 
-def calibration_case(package=20e-15, feedback=C_F, clip=None):
-    pulses = protocol.calibration_pulses()
-    pumps = [start + 50 * NS + LATENCY for start in protocol.PACKAGE_STARTS]
-    return csa_waves(pulses, pumps, package, feedback, clip), pulses
+def calibration_case(package=20e-15, feedback=C_F, clip=None, calibration=None):
+    calibration = calibration or protocol.CALIBRATION
+    pulses = calibration.pulses()
+    pumps = [start + protocol.PUMP_DELAY for start in calibration.starts]
+    return csa_waves(pulses, pumps, package, feedback, clip, stop=calibration.end,
+                     resets=calibration.resets()), pulses
 
 
 # calibration
 
-def test_calibration_recovers_gain_and_package():
-    waves, pulses = calibration_case()
-    gain, package, packages = protocol.calibrate(waves, pulses)
+@pytest.mark.parametrize("calibration", [protocol.CALIBRATION, protocol.Calibration(3)])
+def test_calibration_recovers_gain_and_package(calibration):
+    waves, pulses = calibration_case(calibration=calibration)
+    gain, package, packages = calibration.measure(waves, pulses)
     assert gain == close(C_F, rel=2e-3)
     assert package == close(20e-15, rel=2e-3)
-    assert len(packages) == 4
+    assert len(packages) == len(calibration.starts)
 
 
-def test_calibration_follows_package_and_gain():
-    waves, pulses = calibration_case(package=23.5e-15, feedback=112e-15)
-    gain, package, _ = protocol.calibrate(waves, pulses)
-    assert gain == close(112e-15, rel=2e-3)
-    assert package == close(23.5e-15, rel=2e-3)
+@pytest.mark.parametrize("package, feedback", [(23.5e-15, 112e-15), (16.4e-15, 88e-15)])
+def test_calibration_follows_package_and_gain(package, feedback):
+    waves, pulses = calibration_case(package=package, feedback=feedback)
+    gain, measured, _ = protocol.CALIBRATION.measure(waves, pulses)
+    assert gain == close(feedback, rel=2e-3)
+    assert measured == close(package, rel=2e-3)
+
+
+def test_calibration_fits_in_the_reference_deck():
+    assert protocol.CALIBRATION.end < 1000 * NS
+    with pytest.raises(ValueError):
+        protocol.Calibration(0)
+
+
+def test_calibration_slots_keep_the_clock_phase():
+    # every injection starts at the same phase of the 10 ns pump clock
+    phases = {round(start / NS) % 10 for start in protocol.Calibration(3).starts}
+    assert len(phases) == 1
 
 
 def test_clipped_calibration_step_is_refused():
     # a test charge of 25 fC drives the output into a clip at 0.72 V
-    pulses = protocol.calibration_pulses()
+    calibration = protocol.CALIBRATION
+    pulses = calibration.pulses()
     pulses.add_current(protocol.GAIN_TEST[0], protocol.GAIN_TEST[1], 0.3e-6)
-    waves = csa_waves(pulses, [], 20e-15, clip=0.72)
+    waves = csa_waves(pulses, [], 20e-15, clip=0.72, stop=calibration.end)
     with pytest.raises(MeasurementError, match="left"):
-        protocol.calibrate(waves, pulses)
+        calibration.measure(waves, pulses)
 
 
 def test_injection_without_its_pump_is_refused():
-    pulses = protocol.calibration_pulses()
-    pumps = [start + 50 * NS + LATENCY for start in protocol.PACKAGE_STARTS[:3]]
-    waves = csa_waves(pulses, pumps, 20e-15)
+    calibration = protocol.CALIBRATION
+    pulses = calibration.pulses()
+    pumps = [start + protocol.PUMP_DELAY for start in calibration.starts[:-1]]
+    waves = csa_waves(pulses, pumps, 20e-15, stop=calibration.end)
     with pytest.raises(MeasurementError):
-        protocol.calibrate(waves, pulses)
+        calibration.measure(waves, pulses)
+
+
+def test_injection_with_two_pumps_is_refused():
+    # two small pumps keep the output in range, so only the pump count can refuse them
+    calibration = protocol.CALIBRATION
+    pulses = calibration.pulses()
+    pumps = [start + protocol.PUMP_DELAY for start in calibration.starts]
+    pumps.append(calibration.starts[0] + protocol.PUMP_DELAY + 40 * NS)
+    waves = csa_waves(pulses, pumps, 8e-15, stop=calibration.end, resets=calibration.resets())
+    with pytest.raises(MeasurementError, match="drew 2 pumps"):
+        calibration.measure(waves, pulses)
+
+
+def test_pump_during_the_gain_test_is_refused():
+    waves, pulses = calibration_case()
+    waves["pump"][(waves["time"] > 300 * NS) & (waves["time"] < 330 * NS)] = 1.8
+    with pytest.raises(MeasurementError, match="held off"):
+        protocol.CALIBRATION.measure(waves, pulses)
+
+
+def test_calibration_without_any_pump_is_refused():
+    waves, pulses = calibration_case()
+    waves["pump"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasurementError, match="never rose"):
+        protocol.CALIBRATION.measure(waves, pulses)
 
 
 def test_gain_from_negative_step_is_refused():
     waves, pulses = calibration_case()
     waves["out"] = 1.1 - waves["out"]
     with pytest.raises(MeasurementError):
-        protocol.calibrate(waves, pulses)
+        protocol.CALIBRATION.measure(waves, pulses)
+
+
+def test_pump_track_is_active_low_for_three_cycles():
+    edges = protocol.pump_track([235 * NS, 615 * NS])
+    assert edges == [(0.0, 1), (235 * NS, 0), (265 * NS, 1), (615 * NS, 0), (645 * NS, 1)]
+    calibration = protocol.Calibration(2)
+    falls = [time for time, level in calibration.block_tracks()["pump_b"] if level == 0]
+    assert falls == [start + 85 * NS for start in calibration.starts]
+
+
+def test_block_pump_ends_before_the_settled_window():
+    for start in protocol.Calibration(2).starts:
+        assert start + protocol.PUMP_DELAY + protocol.PUMP_WIDTH < \
+            start + protocol.PACKAGE_AFTER[0] - 40 * NS
 
 
 # frame
@@ -165,11 +224,11 @@ def test_worst_refuses_nothing_and_nan():
         worst([50e-9, float("nan")])
 
 
-def test_pump_cycles_pick_each_injection():
+def cycle_case(taus, package=20e-15):
+    """Ten pump-cycle slots, each settling with its own time constant."""
     pulses = protocol.cycle_pulses(C_F, 0.5, 0.6)
     time = np.arange(0.0, protocol.CYCLE_SLOTS[-1] + 301 * NS, 0.25 * NS)
     out = np.full_like(time, 0.5)
-    taus = [TAU, 1.5 * TAU] * 5
     for slot, start, length, tau in zip(protocol.CYCLE_SLOTS, pulses.starts, pulses.lengths, taus):
         inside = (time >= slot) & (time < slot + 301 * NS)
         local = time[inside]
@@ -178,15 +237,41 @@ def test_pump_cycles_pick_each_injection():
         level = 0.5 + (charge - np.interp(slot + 40 * NS, local, charge)) / C_F
         level[local < slot + 40 * NS] = 0.5
         crossing = local[np.argmax(level > 0.6)]
-        level -= 0.2 * (1 - np.exp(-np.clip(local - crossing - LATENCY, 0.0, None) / tau))
+        level -= package / C_F * (1 - np.exp(-np.clip(local - crossing - LATENCY, 0.0, None) / tau))
         out[inside] = level
-    waves = {"time": time, "out": out, "vth": np.full_like(time, 0.6)}
-    cycles, after = protocol.pump_cycles(waves, pulses, 2e-3)
+    return {"time": time, "out": out, "vth": np.full_like(time, 0.6)}, pulses
+
+
+def test_pump_cycles_pick_each_injection():
+    taus = [TAU, 1.5 * TAU] * 5
+    waves, pulses = cycle_case(taus)
+    cycles, after = protocol.pump_cycles(waves, pulses, 2e-3, (0.38, 1.19))
     expected = [LATENCY + tau * math.log(0.2 / 2e-3) for tau in taus]
     assert cycles == close(expected, abs=1.5 * NS)
     assert worst(cycles) == close(max(expected), abs=1.5 * NS)
     # 20 mV of overdrive at 2 mV/ns leaves about 10 ns of input current after the crossing
     assert after == close([10.5 * NS] * 10, abs=1.5 * NS)
+
+
+def test_pump_cycles_settle_near_the_floor():
+    # 20 mV over the threshold less one package leaves the output at about 0.42 V
+    waves, pulses = cycle_case([TAU] * 10)
+    settled = np.interp(protocol.CYCLE_SLOTS[0] + 280 * NS, waves["time"], waves["out"])
+    assert settled == close(0.42, abs=5e-3)
+    protocol.pump_cycles(waves, pulses, 2e-3, (0.403, 1.19))
+    with pytest.raises(MeasurementError, match="outside the CSA's linear range"):
+        protocol.pump_cycles(waves, pulses, 2e-3, (0.436, 1.19))
+
+
+@pytest.mark.parametrize("bad_slot", [0, 9])
+def test_pump_cycle_settled_below_the_floor_is_refused_in_any_slot(bad_slot):
+    # a package 10% larger in one slot settles 20 mV lower than the others
+    waves, pulses = cycle_case([TAU] * 10)
+    slot = protocol.CYCLE_SLOTS[bad_slot]
+    later = (waves["time"] > slot + 150 * NS) & (waves["time"] < slot + 301 * NS)
+    waves["out"][later] -= 0.02
+    with pytest.raises(MeasurementError, match=f"at {(slot + 100 * NS) / NS:.0f} ns"):
+        protocol.pump_cycles(waves, pulses, 2e-3, (0.41, 1.19))
 
 
 def test_cycle_injection_follows_the_gain():
@@ -269,3 +354,170 @@ def test_serve_prints_figures_and_fails_on_a_refused_measurement(capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "frame bench failed" in captured.err
+
+
+# ten packages
+
+def count_case(pumps, reference=23.2e-15, package=None):
+    """A counting run whose pumps each remove `package`, strobed 150 ns apart."""
+    pulses, read = protocol.count_pulses(reference, 10)
+    time = np.arange(0.0, read + 20 * NS, 0.5 * NS)
+    strobe = np.zeros_like(time)
+    removed = np.zeros_like(time)
+    for index in range(pumps):
+        when = protocol.COUNT_START + 60 * NS + 110 * NS * index
+        strobe[(time >= when) & (time < when + 10 * NS)] = 1.62
+        removed += (package or reference) * (time > when)
+    current = pulses.current(time) + protocol.LEAKAGE
+    charge = np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time))))
+    out = 0.5 + (charge - removed) / C_F
+    return {"time": time, "out": out, "pump_strobe": strobe}, pulses, read
+
+
+def test_count_injects_ten_reference_packages():
+    pulses, read = protocol.count_pulses(23.2e-15, 10)
+    assert pulses.charge(0.0, read) == close(232e-15, rel=1e-9)
+    assert read == close(protocol.COUNT_START + 232e-15 / protocol.TEST_CURRENT + 200 * NS,
+                         rel=1e-9)
+    small, _ = protocol.count_pulses(11.6e-15, 10)
+    assert small.charge(0.0, 1.0) == close(116e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("pumps, expected", [(10, -0.057), (9, -1.057), (11, 0.943)])
+def test_count_error_against_the_reference(pumps, expected):
+    waves, pulses, read = count_case(pumps)
+    error, counted, injected, residual = protocol.count_error(waves, pulses, 23.2e-15, read)
+    assert counted == pumps
+    leakage = protocol.LEAKAGE * (read - protocol.COUNT_BASELINE)
+    assert injected == close(232e-15 + leakage, rel=1e-9)
+    assert error == close(pumps - 10 - leakage / 23.2e-15, rel=1e-9)
+    assert error == close(expected, abs=5e-3)
+    assert residual == close((injected - pumps * 23.2e-15) / C_F, rel=1e-3)
+
+
+def test_count_sees_a_package_off_by_ten_percent():
+    # an instance whose package is 10% high removes the same charge in nine pumps
+    waves, pulses, read = count_case(9, package=25.5e-15)
+    error, _, injected, residual = protocol.count_error(waves, pulses, 23.2e-15, read)
+    assert abs(error) > 1
+    assert residual == close((injected - 9 * 25.5e-15) / C_F, rel=1e-3)
+
+
+def test_count_refuses_a_missing_reference_or_strobe():
+    with pytest.raises(MeasurementError):
+        protocol.count_pulses(0.0, 10)
+    with pytest.raises(MeasurementError):
+        protocol.count_pulses(-20e-15, 10)
+    waves, pulses, read = count_case(0)
+    with pytest.raises(MeasurementError, match="never rose"):
+        protocol.count_error(waves, pulses, 23.2e-15, read)
+
+
+def test_count_tracks_enable_pumping_at_the_baseline():
+    tracks = protocol.count_tracks()
+    assert tracks["enable"] == [(protocol.COUNT_BASELINE, 1)]
+    assert tracks["rst"] == [(0.0, 1), (protocol.RESET, 0)]
+    assert protocol.COUNT_BASELINE == close(protocol.RESET + 100 * NS, rel=1e-9)
+
+
+# linear range
+
+def ramp_case(bottom=0.40, top=1.19, softness=0.02):
+    """CSA output on the range ramps, its slope bending softly below `bottom` and above `top`."""
+    start = protocol.CALIBRATION.end
+    falling, rising = protocol.range_windows(start)
+    time = np.arange(start, start + protocol.RANGE_LENGTH, 0.5 * NS)
+    out = np.full_like(time, 0.5)
+    fall = (time >= falling[0] - 20 * NS) & (time <= falling[1])
+    out[fall] = 0.8 - 1e6 * (time[fall] - time[fall][0])
+    rise = (time >= rising[0] - 20 * NS) & (time <= rising[1])
+    out[rise] = 0.5 + 2e6 * (time[rise] - time[rise][0])
+    return time, soft_limits(out, bottom, top, softness), falling, rising
+
+
+def soft_limits(values, bottom, top, softness):
+    """A smooth clip whose slope has fallen by 1% at exactly `bottom` and `top`."""
+    # the slope of a softplus clip is 1 / (1 + exp((edge - value) / s)), which is 0.99 at
+    # s ln 99 from its edge
+    offset = softness * math.log(99)
+    low_edge = bottom - offset
+    high_edge = top + offset
+    lower = low_edge + softness * np.logaddexp(0.0, (values - low_edge) / softness)
+    return high_edge - softness * np.logaddexp(0.0, (high_edge - lower) / softness)
+
+
+@pytest.mark.parametrize("bottom, top", [(0.403, 1.19), (0.378, 1.05), (0.436, 1.30)])
+def test_linear_range_finds_both_ends(bottom, top):
+    time, out, falling, rising = ramp_case(bottom, top)
+    low, high = linear_range(time, out, falling, rising)
+    assert low == close(bottom, abs=3e-3)
+    assert high == close(top, abs=3e-3)
+
+
+def test_linear_range_sees_a_range_half_as_wide():
+    time, out, falling, rising = ramp_case(0.45, 0.95)
+    low, high = linear_range(time, out, falling, rising)
+    assert low == close(0.45, abs=3e-3)
+    assert high == close(0.95, abs=3e-3)
+
+
+def test_linear_range_refuses_swapped_windows():
+    time, out, falling, rising = ramp_case()
+    with pytest.raises(MeasurementError):
+        linear_range(time, out, rising, falling)
+
+
+def test_linear_range_refuses_a_ramp_that_never_bends():
+    time, out, falling, rising = ramp_case(bottom=0.05, top=2.5)
+    with pytest.raises(MeasurementError, match="never left"):
+        linear_range(time, out, falling, rising)
+
+
+@pytest.mark.parametrize("level", [0.3, 0.5])
+def test_linear_range_refuses_a_flat_output(level):
+    time, out, falling, rising = ramp_case()
+    with pytest.raises(MeasurementError, match="never"):
+        linear_range(time, np.full_like(out, level), falling, rising)
+
+
+def test_linear_range_refuses_a_ramp_the_wrong_way():
+    time, out, falling, rising = ramp_case()
+    with pytest.raises(MeasurementError, match="wrong way"):
+        linear_range(time, 1.3 - out, falling, rising)
+
+
+def test_range_fall_pushes_current_into_the_input():
+    pulses = Pulses()
+    line = protocol.range_pulses(1000 * NS, pulses)
+    words = line.split()
+    assert words[:3] == ["ifall", "0", "in"]
+    levels = [float(word) for word in line[line.index("(") + 1:-1].split()[1::2]]
+    assert max(levels) == close(0.1e-6, rel=1e-9)
+    assert min(levels) == 0.0
+    # the sensor's two rises: 30 fC to about 0.8 V, then 100 fC through the top
+    assert pulses.charge(0.0, 1.0) == close(130e-15, rel=1e-9)
+    assert pulses.charge(0.0, 1000 * NS + protocol.RANGE_RESET) == close(30e-15, rel=1e-9)
+
+
+def test_settled_level_inside_the_range():
+    check_inside(0.42, 0.403, 1.19, "settled")
+    with pytest.raises(MeasurementError, match="0.4200 V"):
+        check_inside(0.42, 0.436, 1.19, "settled")
+    with pytest.raises(MeasurementError):
+        check_inside(1.2, 0.403, 1.19, "settled")
+
+
+# logs
+
+def test_logged_value_is_read():
+    text = "Circuit: ten_packages_reference\nMC_MM_SWITCH = 0\nNo. of Data Rows : 900\n"
+    assert logged_value(text, "MC_MM_SWITCH") == 0.0
+    assert logged_value("MC_MM_SWITCH = 1\n", "MC_MM_SWITCH") == 1.0
+
+
+@pytest.mark.parametrize("text", ["", "MC_MM_SWITCH = \n", "MC_MM_SWITCH = zero\n",
+                                  "MC_MM_SWITCH = 0\nMC_MM_SWITCH = 1\n",
+                                  "MC_MM_SWITCH = nan\n", "XMC_MM_SWITCH = 0\n"])
+def test_missing_or_garbled_logged_value_fails(text):
+    with pytest.raises(MeasurementError):
+        logged_value(text, "MC_MM_SWITCH")

@@ -1,4 +1,4 @@
-"""Transient runs of the whole Tulpix channel for the command benches."""
+"""Transient runs of the Tulpix channel and of its analog level for the command benches."""
 
 import os
 import subprocess
@@ -11,6 +11,27 @@ from .protocol import LEAKAGE
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PROBES = {name: f"v({name})" for name in ["out", "vth", "comp", "pump", "pump_strobe", "enable"]}
+BLOCK_PROBES = {name: f"v({name})" for name in ["out", "vth", "comp", "pump"]}
+# The default reltol of 1e-3 left the package up to 0.5% off and 0.25% apart between like
+# injections, so every transient runs at 1e-4, where a 2 ns maximum step costs no accuracy.
+MAX_STEP = 2e-9
+SOLVER = ".options reltol=1e-4 klu"
+
+CHANNEL = [
+    f".include {ROOT / 'spice/tulpix_channel.spice'}",
+    f".include {ROOT / 'benches/pump_clock.spice'}",
+    "xchannel in out vref vth vp_in iref rst clk rst_n enable comp pump pump_strobe",
+    "+ vdda vssa vddd vssd tulpix_channel",
+]
+
+# The analog level with the loads and drive that the sequencer gives it in the channel.
+# `pump` comes from a bench track through a kit inverter, so the track is active low.
+# The comparator drives the D pin of a sampling flop, held in reset with its clock low.
+BLOCK = [
+    "xanalog in out vref vth vp_in iref rst comp pump vdda vssa vssd tulpix_analog",
+    "xdriver pump_b vssd vssd vddd vddd pump sky130_fd_sc_hd__inv_1",
+    "xsample vssd comp vssd vssd vssd vddd vddd sample sky130_fd_sc_hd__dfrtp_1",
+]
 
 
 def environment(name):
@@ -36,9 +57,15 @@ def track(name, vdd, edges, resistance="1k"):
             f"r{name} {name}_s {name} {resistance}\n")
 
 
-def run(name, tracks, pulses, stop, probes=None, workdir=None):
-    """Simulate the channel with its bench tracks and sensor current; return the waveforms."""
+def run(name, tracks, pulses, stop, probes=None, workdir=None, top=None, lines=(),
+        parameters=(), control=()):
+    """Simulate the channel (or another top level) with its bench tracks and sensor current.
+
+    `parameters` follow the header as .param lines, `lines` are added to the circuit and
+    `control` after the transient. Returns the waveforms and the CPU seconds of the run.
+    """
     probes = probes or PROBES
+    top = top or CHANNEL
     workdir = Path(workdir or environment("DIR"))
     header = environment("HEADER")
     netlist = environment("NETLIST")
@@ -51,20 +78,23 @@ def run(name, tracks, pulses, stop, probes=None, workdir=None):
     text = [
         f"* Tulpix {name} bench, corner {os.environ.get('SIGNOFF_CORNER', '')}",
         f".include {header}",
+        *(f".param {parameter}" for parameter in parameters),
         f".include {netlist}",
         f".include {kit}",
-        f".include {ROOT / 'spice/tulpix_channel.spice'}",
+        f".include {ROOT / 'spice/tulpix_analog.spice'}",
         f".include {ROOT / 'spice/tulpix_wires.spice'}",
         f".include {ROOT / 'benches/channel_supplies.spice'}",
-        "xchannel in out vref vth vp_in iref rst clk rst_n enable comp pump pump_strobe",
-        "+ vdda vssa vddd vssd tulpix_channel",
+        *top,
         "".join(track(signal, vdd, edges) for signal, edges in tracks.items()),
         f".include {sensor}",
+        *lines,
+        SOLVER,
         ".control",
         "set num_threads=1",
         f"save {' '.join(probes.values())}",
-        f"tran 0.1n {stop:.4e} 0 0.5n",
+        f"tran 0.1n {stop:.4e} 0 {MAX_STEP:.2e}",
         f"wrdata {data} {' '.join(probes.values())}",
+        *control,
         "quit",
         ".endc",
         ".end",
@@ -82,6 +112,20 @@ def run(name, tracks, pulses, stop, probes=None, workdir=None):
     cpu = (finished.children_user - started.children_user
            + finished.children_system - started.children_system)
     return load_wrdata(data, list(probes)), cpu
+
+
+def run_block(name, tracks, pulses, stop, **options):
+    """Simulate the analog level alone, `pump` driven through the kit inverter."""
+    return run(name, tracks, pulses, stop, probes=options.pop("probes", BLOCK_PROBES),
+               top=BLOCK, **options)
+
+
+def log(name, workdir=None):
+    path = Path(workdir or environment("DIR")) / f"{name}.log"
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
 
 
 def serve(name, measure):

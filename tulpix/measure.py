@@ -1,5 +1,7 @@
 """Figures of the Tulpix channel from transient waveforms."""
 
+import re
+
 import numpy as np
 
 LINEAR_LOW = 0.4
@@ -66,6 +68,12 @@ def check_linear(time, values, start, stop, low=LINEAR_LOW, high=LINEAR_HIGH):
             f" between {start * 1e9:.0f} ns and {stop * 1e9:.0f} ns")
 
 
+def check_inside(value, low, high, what):
+    if not low <= value <= high:
+        raise MeasurementError(f"{what} at {value:.4f} V, outside the CSA's linear range"
+                               f" of {low:.4f} V to {high:.4f} V")
+
+
 def rising_edges(time, values, threshold):
     """Times at which a waveform rises through a threshold, interpolated."""
     above = values > threshold
@@ -77,6 +85,14 @@ def rising_edges(time, values, threshold):
 def count_edges(time, values, threshold, start, stop):
     edges = rising_edges(time, values, threshold)
     return int(np.count_nonzero((edges > start) & (edges <= stop)))
+
+
+def logic_threshold(values, lowest=0.5):
+    """Half the high level of a logic signal, refusing one that never rose."""
+    high = float(np.max(values))
+    if not np.isfinite(high) or high < lowest:
+        raise MeasurementError(f"a logic signal never rose above {lowest} V")
+    return 0.5 * high
 
 
 def residual_gain(charge, output_step):
@@ -127,3 +143,44 @@ def worst(values):
     if not values or not all(np.isfinite(values)):
         raise MeasurementError("no figure, or one that is not finite")
     return max(values)
+
+
+def linear_range(time, values, falling, rising, bands=((0.48, 0.54), (0.75, 0.85)),
+                 bend=0.01):
+    """Bottom and top of the CSA's linear output range from a falling and a rising ramp.
+
+    Each end is the output level nearest to its reference band at which the ramp's slope
+    has fallen by `bend` below the mean slope inside that band.
+    """
+    ends = []
+    for (start, stop), (band_low, band_high), sign in zip((falling, rising), bands, (-1, 1)):
+        ramp_time, ramp = window(time, values, start, stop)
+        slope = np.gradient(ramp, ramp_time) * sign
+        in_band = (ramp > band_low) & (ramp < band_high)
+        if np.count_nonzero(in_band) < 2:
+            raise MeasurementError(f"the ramp from {start * 1e9:.0f} ns never crossed"
+                                   f" {band_low} V to {band_high} V")
+        reference = np.polyfit(ramp_time[in_band], ramp[in_band], 1)[0] * sign
+        if reference <= 0:
+            raise MeasurementError(f"the ramp from {start * 1e9:.0f} ns runs the wrong way")
+        beyond = ramp < band_low if sign < 0 else ramp > band_high
+        bent = beyond & (slope < (1 - bend) * reference)
+        if not np.any(bent):
+            raise MeasurementError(f"the ramp from {start * 1e9:.0f} ns never left the"
+                                   " linear range")
+        ends.append(float(np.max(ramp[bent]) if sign < 0 else np.min(ramp[bent])))
+    return ends[0], ends[1]
+
+
+def logged_value(text, name):
+    """The one number that a log prints as "name = value"."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasurementError(f"the log prints {name} {len(found)} times, not once")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise MeasurementError(f"the log prints {name} as {found[0]!r}") from error
+    if not np.isfinite(value):
+        raise MeasurementError(f"the log prints {name} as {found[0]}")
+    return value
