@@ -54,13 +54,13 @@ Findings
        5% low.
      - serious
      - Each pump follows one package of input.
-     - package bench; the CSA is also reset before each injection (see Departures).
+     - package bench, which makes one injection after a CSA reset (see Departures).
    * - R6
      - A fixed 200 fC in ten_packages is 8.5 packages at the slow corner, so a missed pump
        could not be told.
      - serious
-     - Ten of the instance's own packages, measured in the same run; absolute package
-       bounded by its own row.
+     - Ten packages at 0.2 uA, counted 200 ns after the input stops; absolute package
+       bounded by its own row. The package is the corner's mismatch-free one (R19).
      - benches/ten_packages.py; ten_packages_slow and package_nominal rows.
    * - R7
      - Counted charge is conserved by any model, so model agreement at low rates cannot
@@ -79,7 +79,7 @@ Findings
      - The sign-off exceeded its CPU budget by 100 minutes.
      - serious
      - Three corners, three frame currents, a CPU table per bench.
-     - The CPU table below, from the benches' own cpu_s figures.
+     - The CPU table below, from the benches' own cpu_s figures (R21, R23).
    * - R10
      - A free-running 12-bit count latch adds about 50 uW.
      - minor
@@ -145,6 +145,66 @@ injection never crossed it. Both are fixed in the benches.
      - pump_cycle_input row (pump_cycle.input_after_crossing_ns at most 15 ns), pump_cycle
        row.
 
+Findings on the first channel
+-----------------------------
+
+The first channel was reviewed from its netlists, benches and runs. The findings that the
+benches answer are kept here. The others change the circuits and are covered where those
+are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R16
+     - Each process ran at one temperature, while slow and hot is the worst point of the
+       CSA's settling and of its output floor.
+     - serious
+     - The 0.2 uA frame is held to the counted-charge limit at ss, 1.62 V and 70 C by a
+       project row. The noise rows at both temperature ends are not written yet.
+     - counted_charge_slow_hot row.
+   * - R18
+     - At ss, 1.62 V and 70 C the CSA's linear floor lies above the level that one package
+       leaves after a crossing 20 mV over the threshold, so the pump-cycle run settled onto
+       the floor and not onto its charge-balance value.
+     - serious
+     - The pump_cycle bench measures the CSA's linear range at its own corner and
+       temperature and refuses a settled output outside it. The range comes from ramps on
+       the analog level with the comparator as load, read as csa_tb reads out_low_v and
+       out_high_v. Moving the window or the floor is left to the CSA.
+     - pump_cycle (out_low_v, out_high_v); the run at 70 C is refused and stands in
+       signoff/pending.
+   * - R19
+     - ten_packages divided by the instance's own package, so every instance counted ten
+       and the figure was the leakage term alone.
+     - moderate
+     - Ten of the corner's mismatch-free packages are injected and counted in one channel
+       run with the sample's mismatch and no calibration. The bench finds that package on
+       the analog level with mismatch off, and fails unless the log shows that ngspice took
+       MC_MM_SWITCH = 0.
+     - ten_packages_slow; test_count_sees_a_package_off_by_ten_percent.
+   * - R21, R23
+     - The whole sign-off took 218 CPU minutes, about 110 minutes on two cores, before any
+       block is extracted.
+     - serious
+     - The budget is 150 CPU minutes with the drawn core extracted. The package bench and
+       the mismatch-free reference are block decks, the calibration is one injection, and
+       the transients run with KLU and a 2 ns maximum step.
+     - The CPU table below.
+   * - R27
+     - A package deck without the comparator unloads the CSA output, which shortens the
+       settling and raises the package.
+     - moderate
+     - The package deck simulates the channel's own analog level, comparator included as
+       the CSA's load and biased from the bias block. Only the sequencer is left out (see
+       Departures).
+     - package bench; package_nominal and package_sigma rows.
+
 Departures from the plan
 ------------------------
 
@@ -152,9 +212,74 @@ Departures from the plan
   `refbuf_amp`) and the block around it. A loop can only be broken outside a subcircuit, so
   csa_loop and refbuf_loop rebuild the feedback network around the amplifier with the same
   kit devices, and check that the rebuilt loop sits at the operating point of the block.
-* The calibration resets the CSA before each of its four single-package injections. At the
-  capacitor corners the package is 12% away from the injected 20 fC, so four injections in a
-  row would walk the output out of its linear range.
+* The calibration makes one single-package injection where the plan has four, and the gain
+  test and the injection sit closer together, so it ends at 830 ns instead of 2410 ns. The
+  injection follows a CSA reset, because the gain test leaves the output on the threshold.
+  Like injections now agree within 0.02%, so more of them add nothing. With four
+  injections in the frame bench's calibration, the first lay within 0.005% of the mean of
+  four at tt, 0.004% at ss_cold and 0.011% at ff_hot. In the package bench, the single
+  injection with the shorter windows moved the package by 0.011% at most against four
+  injections at the old spacing (tt, ss_cold and ff_hot). All these runs are on the
+  schematic.
+* The package bench and the mismatch-free reference of ten_packages simulate the analog
+  level alone (`tulpix_analog`, which the channel also instantiates), without the
+  sequencer. `pump` comes from a bench track through a sky130_fd_sc_hd__inv_1 on the logic
+  supply, and the comparator drives the D pin of a sky130_fd_sc_hd__dfrtp_1 held in reset,
+  which is its load in the channel. The track raises `pump` 85 ns after the injection
+  starts, for three clock cycles, where the sequencer puts it at tt and ss_cold. At ff_hot
+  the comparator fires sooner and the sequencer pumps one clock period earlier, while the
+  input current still flows, so there the package bench reads 0.25% below the channel's own
+  calibration (17.262 fC against 17.305 fC in the frame bench at 0.1 uA). At tt the two
+  agree within 0.01% (20.064 fC and 20.065 fC).
+* Every transient runs at reltol 1e-4 with KLU and a 2 ns maximum step. At the default
+  reltol of 1e-3 the package came out up to 0.5% off and like injections in the channel
+  lay 0.25% apart, which hid any effect of the maximum step. The table gives the package
+  bench at three corners and the frame bench at tt and 0.1 uA, on the schematic. The frame
+  runs of a group ran side by side on the same machine. We chose the largest step that
+  moves the package by less than 0.05% and the frame error by less than 0.1 percentage
+  points. KLU gives the same figures as the default solver within that accuracy.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - transient
+       - package at tt, ss_cold, ff_hot
+       - frame error
+       - frame CPU seconds
+     * - reltol 1e-4, KLU, 0.5 ns
+       - 20.064, 23.200, 17.262 fC
+       - -0.1407%
+       - 186 (first group)
+     * - reltol 1e-4, KLU, 1 ns
+       - 20.064, 23.201, 17.256 fC
+       - -0.1404%
+       - 175 (first group)
+     * - reltol 1e-4, KLU, 2 ns
+       - 20.064, 23.202, 17.262 fC
+       - -0.1345%
+       - 167 (second group)
+     * - reltol 1e-4, default solver, 2 ns
+       - 20.064 fC at tt
+       - -0.1256%
+       - 206 (first group)
+     * - reltol 1e-3, KLU, 2 ns
+       - 20.098, 23.198, 17.343 fC
+       - -0.0866%
+       - 94 (second group)
+
+  At ff_hot the frame at 0.1 uA read +0.149% at reltol 1e-4, +0.152% at 2e-4 and +0.062%
+  at 1e-3, with 151, 125 and 86 CPU seconds, and its calibrated package read 17.305 fC,
+  17.302 fC and 17.269 fC. Against a calibration run at reltol 1e-5 (17.306 fC), 2e-4 in the
+  channel costs 0.04% of the package, while in the package bench it costs 0.08% at ff_hot.
+  A channel-only tolerance of 2e-4 is therefore the next lever, worth 17% of a frame, if
+  the extracted core needs it.
+* We kept the free-running 100 MHz sequencer clock. A clock that runs only while the
+  comparator is high or a pump is in progress would save most of the three quarters of a
+  channel transient that the clock costs (it would be busy about 40% of a 0.1 uA frame) and
+  most of the sequencer's 8 uW. To keep the 10 ns to 21 ns latency of the pump-cycle
+  budget, though, its gate must open on the comparator's own asynchronous edge, and a gate
+  latch that sees that edge as the clock rises can pass a runt pulse to the synchroniser,
+  so the change is neither simple nor safe enough for the first cut.
 * The pump_cycle injections start from a reset baseline rather than from the level left by
   the previous pump, so the injected charge can be sized once from the instance's gain (case
   C2).
@@ -168,42 +293,107 @@ CPU time
 --------
 
 The command benches print the CPU seconds of their ngspice runs (cpu_s). The plain decks
-were timed as single runs of `signoff sim` at tt on this machine, including the signoff
-overhead. All figures are on the schematic netlists.
+were timed with `time` around `signoff sim` at tt, signoff's own work included. All figures
+are on the schematic netlists, on this 8-core machine, which two other workers shared.
+
+Before and paired come from single runs of the benches before and after this change, side by
+side in groups of up to three at a load of 1.5 to 6 (tt, and ss_cold for ten_packages and
+pump_cycle). The last two columns come from one whole `signoff run -j 3` of
+signoff/tulpix.toml at a load of 2.3 to 6.0, mostly about 4.5. That run took 4170 CPU
+seconds (user and sys), which matches the sum of the table.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs in a whole sign-off
-     - CPU seconds a run
-   * - frame (calibration and 5 us frame)
-     - 12 (three corners at 0.02, 0.1, 0.2 and 0.6 uA)
-     - 86 to 89 at 0.02 uA, 99 to 103 at 0.1 uA, 122 to 128 at 0.2 uA, 187 to 192 at 0.6 uA
+     - CPU seconds a run, before
+     - paired
+     - in the whole sign-off
+     - CPU seconds in the whole sign-off
+   * - frame at 0.02 uA
+     - 3
+     - 154
+     - 141
+     - 97 to 124
+     - 330
+   * - frame at 0.1 uA
+     - 3
+     - 193
+     - 167
+     - 131 to 160
+     - 443
+   * - frame at 0.2 uA, with ss_cold at 70 C
+     - 4
+     - 193
+     - 199
+     - 196 to 223
+     - 843
+   * - frame at 0.6 uA, for the model row only
+     - 3
+     - 268
+     - 281
+     - 325 to 335
+     - 993
    * - package
-     - 33 (three corners and 30 samples at tt)
-     - 26 to 30
-   * - ten_packages (calibration run and counting run)
+     - 33 (three corners, 30 samples at tt)
+     - 41 to 46
+     - 1.5 to 3.1
+     - 1.3 to 2.2
+     - 57
+   * - ten_packages (reference deck and counting run)
      - 10
-     - 77
-   * - pump_cycle (calibration run and ten injections)
+     - 136
+     - 44
+     - 38 to 55
+     - 459
+   * - pump_cycle (levels deck and ten injections)
      - 2
-     - 58 to 61
+     - 101 to 123
+     - 83 to 84
+     - 81
+     - 162
    * - power
      - 1
-     - 30
+     - 49
+     - 49
+     - 57
+     - 57
    * - noise
      - 3
-     - 150
+     - 265
+     - 265
+     -
+     - about 800
    * - csa_loop
      - 6
-     - 1.5
+     - 2
+     - 2
+     -
+     - 12
    * - refbuf_loop
      - 6
-     - 1.1
+     - 1.3
+     - 1.3
+     -
+     - 8
+   * - build and tests (`make test`)
+     - 1
+     - 5
+     - 5
+     -
+     - 5
 
-A frame at tt takes at most 2.2 CPU minutes, inside the 5 minutes allowed. Most of it is
-the 7.6 us transient of about 500 transistors with the 100 MHz clock, which sets the time
-step on every edge. The noise deck is slow because it finds the comparator's trip point with
-a fine DC sweep and integrates up to the comparator's unity-gain frequency of several GHz.
-A whole sign-off of the schematic took about 9 minutes on eight cores.
+The whole sign-off of the schematic thus takes about 4170 CPU seconds, or 70 CPU minutes,
+against the 150 CPU minutes that `.ci/run` may take with the drawn core extracted. The same
+benches before this change would have taken about 105 CPU minutes on this machine (the
+runs of the Before column, with 12 frames). The frames are 63% of the total. The three
+frames at 0.6 uA alone take 17 CPU minutes, and they serve only the model_agreement row,
+which is pending until the model is built. The noise deck takes 13 CPU minutes and is
+being rebuilt to take seconds. The plan keeps 44 CPU minutes for the logic bench, the
+flow, the drawn-block configurations and the faults, so about 36 CPU minutes are left for
+the growth of the channel transients with the extracted core.
+
+The reltol of 1e-4 costs the frames about what the shorter calibration saves, because
+every clock edge takes more time points. Most of a channel transient is the 100 MHz clock,
+which sets the time step on every edge of about 500 transistors.

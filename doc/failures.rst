@@ -74,6 +74,10 @@ Output range short of 0.40 V at the bottom
    gain at 0.40 V, and widening the sinks to 32 um restored it. The counted-charge rows are met at every corner with this range,
    and the fix (a lower cascode bias or less degeneration within the noise limit) is left
    for the block polish.
+   At ss_cold and 70 C the pump_cycle bench finds the floor at 0.437 V, while one package
+   after a crossing 20 mV over the threshold leaves the output at 0.417 V, so the bench
+   refuses that run and the pump_cycle row stands in the pending list there. The 0.2 uA
+   frame at the same point still counts within 0.90%.
 
 Settling slower than planned
    The plan's budget has the CSA settle to 1% of a package in 37 ns at ss_cold, with an 8 ns
@@ -166,3 +170,27 @@ Package grows with the input current at the dump
    to 2 mV at frame rates (0.2%). The plan allowed 0.5% of package change with rate. The
    frame still meets its 2% row at every corner, and the fix (more OTA transconductance or a
    faster reference buffer) is left for the block polish.
+
+Gain window ending on the next reset
+   In the first cut of the shorter calibration the gain's settled window ended at 450 ns,
+   where the reset before the package injection begins, so its last point sat at the reset
+   level. The synthetic-waveform test of the calibration read the residual gain 3% low
+   (96.9 fF for 100 fF). The window now ends 2 ns before the reset.
+
+Benches
+-------
+
+Transient tolerance too loose for the package
+   At ngspice's default reltol of 1e-3, four like injections in the package bench, then a
+   channel run, gave packages from 20.027 fC to 20.077 fC at tt. On the analog level the
+   package bench read 17.343 fC at ff_hot against 17.262 fC at reltol 1e-4, and the frame
+   bench's calibration read 17.269 fC at ff_hot against 17.306 fC in a calibration run at
+   reltol 1e-5. Every transient now runs at reltol 1e-4, where like injections agree within
+   0.02% (see the design review, Departures from the plan).
+
+Ten identical samples in ten_packages
+   Once ten_packages divided by the corner's mismatch-free package, its figure depended on
+   the pump count alone, so both samples of a two-sample run at ss_cold printed
+   0.060775 packages. A row whose samples all print the same cannot show that mismatch
+   acts. The bench now also prints the CSA output change over the count (residual_v), which
+   follows each sample's package and comparator offset.
