@@ -56,8 +56,9 @@ unit-test: setup
 test: all rtl-test unit-test
 
 # one 5 us frame at tt, printing counted against injected charge
+# The temperature is given, because the slow-hot row would otherwise add a run at 70 C.
 frame: all setup
-	signoff sim signoff/tulpix.toml frame --corner tt --at iin=$(IIN)
+	signoff sim signoff/tulpix.toml frame --corner tt --at iin=$(IIN) --at temp=27
 
 signoff: all
 	signoff run signoff/tulpix.toml

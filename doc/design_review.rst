@@ -230,7 +230,9 @@ Departures from the plan
   the comparator fires sooner and the sequencer pumps one clock period earlier, while the
   input current still flows, so there the package bench reads 0.25% below the channel's own
   calibration (17.262 fC against 17.305 fC in the frame bench at 0.1 uA). At tt the two
-  agree within 0.01% (20.064 fC and 20.065 fC).
+  agree within 0.01% (20.064 fC and 20.065 fC). Because the pump time does not follow the
+  comparator there, package_sigma leaves out the comparator's offset, which in the channel
+  only decides on which clock edge the pump starts.
 * Every transient runs at reltol 1e-4 with KLU and a 2 ns maximum step. At the default
   reltol of 1e-3 the package came out up to 0.5% off and like injections in the channel
   lay 0.25% apart, which hid any effect of the maximum step. The table gives the package

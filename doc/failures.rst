@@ -194,3 +194,8 @@ Ten identical samples in ten_packages
    0.060775 packages. A row whose samples all print the same cannot show that mismatch
    acts. The bench now also prints the CSA output change over the count (residual_v), which
    follows each sample's package and comparator offset.
+
+Two frames from make frame
+   With the slow-hot row in place, `signoff sim` of the frame bench at tt and one current
+   also ran that current at 70 C, because a row's temperature is swept at whatever corner
+   is asked for. make frame now gives the temperature as well.
