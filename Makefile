@@ -75,8 +75,9 @@ unit-test: setup
 test: all rtl-test unit-test
 
 # one 5 us frame at tt, printing counted against injected charge
+# The temperature is given, because the slow-hot row would otherwise add a run at 70 C.
 frame: all setup
-	signoff sim signoff/tulpix.toml frame --corner tt --at iin=$(IIN)
+	signoff sim signoff/tulpix.toml frame --corner tt --at iin=$(IIN) --at temp=27
 
 # each block's bench once at the crossed corners, outside CI
 CROSSED_CORNERS := ss_1v62_hot ff_1v62_hot ff_1v98_cold ss_passives_low ff_passives_high sf_1v62 fs_1v62
