@@ -30,11 +30,10 @@ rpackage in sensor_return 100meg
 
 xcsa in out vref rst ibias vdda vssa csa
 
-* output load: wire, comparator on its own supply, one gate on the comparator output
+* output load: comparator on its own supply, one gate on the comparator output
 vsupply_cmp supply_cmp 0 {vdd}
 ibias_cmp ibias_cmp vssa 2u
 rbias_cmp ibias_cmp vssa 100meg
-cwire out 0 15f
 xcmp out vth cmp_out ibias_cmp supply_cmp vssa comparator
 xgate_p gate_out cmp_out supply_cmp supply_cmp sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xgate_n gate_out cmp_out vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0

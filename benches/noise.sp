@@ -41,10 +41,7 @@ xcmp out vth cmp_out ib_cmp vdda vssa comparator
 xgate_p gate_out cmp_out vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xgate_n gate_out cmp_out vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0
 
-* estimated wiring of the channel
-cin_wire in vssa 10f
-cout_wire out vssa 15f
-cvref_wire vref vssa 20f
+* estimated wiring of the blocks not drawn
 cvp_wire vp vssa 20f
 cib_csa ib_csa vssa 10f
 cib_cmp ib_cmp vssa 10f

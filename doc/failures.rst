@@ -1,18 +1,27 @@
 Design failures
 ===============
 
-Each failure met while building the channel, with its cause and fix. Every figure comes from
-the schematic netlists. A figure named with its bench comes from that committed bench. One
-marked as a sizing run comes from a plain ngspice deck on the block netlist that was used
-while sizing and is not kept in the project.
+Each failure met while building the channel, with its cause and fix. A figure comes from the
+schematic netlists unless it says drawn, in which case it comes from the extracted layout of
+the CSA, the comparator and the pump. A figure named with its bench comes from that committed
+bench. One marked as a sizing run, or as a sizing copy of a bench, comes from a plain ngspice
+deck on the block netlist that was used while sizing and is not kept in the project.
 
 Pump
 ----
 
 Package low at first cut
    A 3.3 um x 3.3 um MIM gave 18.0 fC at tt in pump_tb, because the switch junctions and
-   overlap add only about 1.4 fF to X, less than first estimated. The MIM is now 3.5 um x 3.5 um
-   (20.0 fC at tt, 23.1 fC at ss_cold, 17.2 fC at ff_hot).
+   overlap add only about 1.4 fF to X, less than first estimated. The MIM became 3.5 um x 3.5 um
+   (20.0 fC at tt, 23.1 fC at ss_cold, 17.2 fC at ff_hot), and 3.2 um x 3.2 um once drawn
+   (see Layout).
+
+Dummy residue above 0.1 fC when drawn
+   pump_tb on the drawn pump gives a residue of +0.20 fC at tt, +0.24 fC at ss_cold and
+   +0.11 fC at ff_hot when the dump switch opens, against -0.02 fC to -0.04 fC on the
+   schematic and the plan's 0.1 fC (1 mV at the CSA output). The extracted wiring makes the
+   difference, and which net couples into out has not been traced. The 2 mV settling window of the pump cycle still closes at
+   62.5 ns worst, so the residue is left as it is for now.
 
 Comparator
 ----------
@@ -66,25 +75,89 @@ Middlebrook current injection with the wrong sign
    with the return current flowing out of the OTA output. It is now taken flowing into it.
 
 Output range short of 0.40 V at the bottom
-   The plan asks for a linear CSA output from 0.40 V to 0.95 V. csa_tb finds the bottom,
+   The plan asks for a linear CSA output from 0.40 V to 0.95 V. csa_tb found the bottom,
    where the ramp slope falls 1% below its mid-range value, at 0.403 V at tt, 0.378 V at
-   ss_cold and 0.425 V at ff_hot, so the range is short by up to 25 mV at ff_hot. The top
-   (1.19 V at ss_cold) is well clear. The degeneration resistors take 0.11 V of the bottom
-   headroom. In sizing runs a longer cascode-bias diode or longer NMOS cascodes lowered the
-   gain at 0.40 V, and widening the sinks to 32 um restored it. The counted-charge rows are met at every corner with this range,
-   and the fix (a lower cascode bias or less degeneration within the noise limit) is left
-   for the block polish.
-   At ss_cold and 70 C the pump_cycle bench finds the floor at 0.437 V, while one package
-   after a crossing 20 mV over the threshold leaves the output at 0.417 V, so the bench
-   refuses that run and the pump_cycle row stands in the pending list there. The 0.2 uA
-   frame at the same point still counts within 0.90%.
+   ss_cold and 0.425 V at ff_hot, and the pump_cycle bench found 0.437 V at ss_cold and 70 C,
+   where one package after a crossing 20 mV over the threshold left the output at 0.417 V.
+   The degeneration resistors take about 0.13 V of the bottom headroom. The window is now
+   0.1 V higher (vref 0.6 V, vth 0.7 V, vp_in 1.3 V, so the package span stays 0.7 V), the
+   cascode-bias diode M6 is wider (W=0.5) so the folding nodes sit lower, and the top mirror
+   is W=3.4, L=1.5. The output in use is 0.48 V to 1.05 V, one package below the threshold
+   less three sigma of comparator offset up to the 0.2 uA frame's end level. csa_tb on the
+   drawn CSA gives 0.4411 V to 1.1088 V at ss_cold and 70 C, the worst of every corner at
+   both temperature ends, and the crossed corners keep at least 34 mV at the bottom and
+   14 mV at the top (fs, 1.62 V, 70 C, schematic).
 
 Settling slower than planned
    The plan's budget has the CSA settle to 1% of a package in 37 ns at ss_cold, with an 8 ns
-   time constant. csa_tb gives 38.8 ns at ss_cold and 49.4 ns at ff_hot, with a time constant
-   of about 9 ns at ss_cold, because more transconductance would need more than 40 uA, and a
-   smaller output load would push the ff_hot noise over 0.1 fC. The pump_cycle row is met
-   at 79.32 ns against 80 ns.
+   time constant. The first cut gave 38.8 ns at ss_cold and 49.4 ns at ff_hot in csa_tb, and
+   79.32 ns of pump cycle at ss_cold and 70 C against 80 ns. Three attempts, each a
+   pump_cycle run at ss_cold and both temperature ends:
+
+   1. Tail at 40 uA with a 10 um² input pair (W=20, L=0.5) for less input capacitance, 7 uA
+      more in the folding sinks than the pair takes so that the mirror side is not starved
+      when a dump steers the pair, and a 9 um load MIM for the noise: 71.8 ns at 70 C, with
+      the comparator and the pump drawn. About 4 ns of that came from the drawn comparator.
+   2. The first synchroniser stage samples the comparator on the falling clock edge, so the
+      pump flop starts a pump 5 ns to 15 ns after a comparator edge instead of 10 ns to
+      21 ns, and the first stage still has half a period to resolve (included in 1).
+   3. The comparator's second stage at 6 uA (1.5 ns faster at ss on its schematic), its
+      layout redrawn around its high-impedance nodes (9.11 ns against 11.7 ns at ss_cold
+      drawn), and the top mirror and load resized for the range and the reset (an 8 um load
+      MIM): 62.5 ns at 70 C and 60.2 ns at -20 C on the extracted CSA, comparator and pump,
+      inside the 65 ns stretch row.
+
+Noise over the limit with the channel's bias and reference
+   With the CSA fed from the bias block and vref through the channel's 10 kOhm and 1 pF,
+   the first cut gave 0.113 fC at ff_hot and 0.116 fC at ss and 70 C in a sizing copy of the
+   noise deck. Weighted for the two samples, the input pair gave 28% of the noise power,
+   the folding sinks with their resistors 28%, the vref source 13% and the bias block's
+   mirror 12%. vref is now decoupled on the pixel by two 18 um x 18 um PMOS capacitors
+   (about 5 pF), the mirror gates inside the amplifier are filtered by a 15 um always-on
+   PMOS (1 MOhm to 30 MOhm over the corners) and a 10 um x 10 um PMOS capacitor, and the
+   cascode bias line has its own 6 um x 6 um capacitor. With the first-cut core that gave
+   0.102 fC at ss and 70 C. The core changes of the settling entry (smaller input pair,
+   more current, a larger load) bring the worst to 0.0919 fC (noise, ss_cold at 70 C, drawn
+   CSA), against the 0.095 fC that the drawn core must keep.
+
+Reset loop with 40 degrees of phase margin
+   In reset the amplifier runs at unity gain through the reset switch and sees C_in on its
+   output, so its crossover came near the mirror pole and the phase margin was 38 to 42
+   degrees. A stronger reset switch (W=2, L=0.15) took the input pole out of the loop, which
+   gave 53 degrees. A 0.7 pF PMOS capacitor switched onto the output only during reset now
+   lowers the crossover, which gives 62.5 to 69.7 degrees in csa_loop on the drawn CSA at
+   every corner and both temperature ends. A long reset switch, which puts C_f and its
+   resistance in the loop, needed more than 1 MOhm for 60 degrees and was not taken.
+
+Baseline moved with the reset width
+   The wider cascode-bias diode of the range entry slowed the recovery of the mirror node
+   after a reset from the top of the range, and the output after release moved by 9.9 mV
+   between a 35 ns and a 60 ns reset from 1.0 V at ff_hot and 70 C (csa_tb, schematic). A
+   top mirror of 3.4 um x 1.5 um instead of 4.5 um x 2 um has less gate capacitance, and the
+   shift is now 3.4 mV at most (csa_tb from 0.95 V, the review's 0.85 V in the raised
+   window, drawn CSA), against 35 mV in the first cut.
+
+Range read from a band that the comparator had bent
+   With the raised window csa_tb read a floor of 0.572 V at sf, 1.62 V and -20 C, where the
+   output falls linearly to 0.38 V. Its reference band ended 40 mV below the comparator's
+   threshold, and the comparator's input kick when it trips bends the ramp's slope by about
+   2% for the next 100 ns. Both reference bands now start at least 140 mV from the
+   threshold, and the slope is taken over 20 ns of a 2 ns grid, in csa_tb and in the
+   pump_cycle bench alike.
+
+Open-loop gain below 60 dB
+   The plan asks for 60 dB so that the virtual ground moves by less than 0.5 mV over the
+   output range. csa_loop reads about 55 dB in reset at 10 Hz, because the folding sinks sit
+   close to the edge of saturation with 0.15 V on their resistors and the 7 uA top current
+   halves the output resistance. The virtual ground then moves by about 1 mV over the
+   0.57 V in use, 0.14% of the package, which the counted-charge rows absorb.
+
+Feedback capacitor 5% large when drawn
+   Magic extracts about 4.7 fF between the top plate of C_f and the rim of its own bottom
+   plate, which the kit's MIM model (area only) does not have, so the drawn residual gain is
+   105.9 fC/V at tt against 100.4 fC/V on the schematic. The calibration measures G at each
+   corner, so the count is not affected. The MIM is kept at 6.9 um, because 100 fF drawn
+   would slow the settling by about 4%.
 
 Reference buffer
 ----------------
