@@ -23,9 +23,9 @@ Findings
        comparator edge that just misses one (31 ns at ss), so the pump cycle reads 81 ns.
      - serious
      - The pump flop is the second synchroniser stage (D = first stage AND idle AND
-       enable).
-     - Latency checks at both clock phases in tests/rtl/pump_ctrl_tb.sv (10 ns to 20 ns
-       from a comparator edge, plus clock-to-output); pump_cycle row.
+       enable). The first stage now samples on the falling edge (see R17).
+     - Latency checks on both sides of the sampling edge in tests/rtl/pump_ctrl_tb.sv (5 ns
+       to 15 ns from a comparator edge, plus clock-to-output); pump_cycle row.
    * - R2
      - A pump_cycle bench with one fast injection at one fixed time measured one clock
        phase and 15 times the rated slope.
@@ -145,40 +145,63 @@ injection never crossed it. Both are fixed in the benches.
      - pump_cycle_input row (pump_cycle.input_after_crossing_ns at most 15 ns), pump_cycle
        row.
 
-Findings on the first channel
------------------------------
+Findings on the first channel and on the revised plan
+-----------------------------------------------------
 
-The first channel was reviewed from its netlists, benches and runs. The findings that the
-benches answer are kept here. The others change the circuits and are covered where those
-are built.
+The first channel was reviewed from its netlists, benches and runs (R15 to R22), and the
+plan as revised for them was read once more (R23 to R27). Each finding below is answered by
+a change in the circuits or the benches and by the row, test or run named beside it.
+Figures on the drawn core come from the extracted layouts of the CSA, the comparator and the
+pump, with the reference buffer and the bias block on their schematics.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 8 30 22
+   :widths: 6 30 8 34 22
 
    * - id
      - failing case
      - severity
      - fix
      - covered by
+   * - R15
+     - The noise bench was quieter than the channel: ideal 2 uA bias sinks and vref through
+       1 kOhm and 1 nF, against the bias block and 10 kOhm with 1 pF in the channel. With
+       both the first cut gave 0.113 fC at ff_hot.
+     - serious
+     - The noise bench feeds the CSA from the bias block and takes vref through 10 kOhm and
+       1 pF. vref is decoupled on the pixel by about 5 pF of PMOS capacitor, and the mirror
+       gates inside the amplifier are filtered (see R26).
+     - csa_noise and csa_noise_temperature rows on the noise bench.
    * - R16
      - Each process ran at one temperature, while slow and hot is the worst point of the
-       CSA's settling and of its output floor.
+       noise, the settling and the output floor.
      - serious
-     - The 0.2 uA frame is held to the counted-charge limit at ss, 1.62 V and 70 C by a
-       project row. The noise rows at both temperature ends are not written yet.
-     - counted_charge_slow_hot row.
+     - Project rows hold the noise at -20 C and 70 C at every corner, the 0.2 uA frame at ss,
+       1.62 V and 70 C, and the CSA's range, reset margin and reset recovery at both
+       temperature ends.
+     - csa_noise_temperature, counted_charge_slow_hot, csa_range_low, csa_range_high,
+       csa_reset_stability, csa_reset_recovery.
+   * - R17
+     - The pump cycle was 79.3 ns against 80 ns on the schematic, so drawn wiring would fail
+       the row.
+     - serious
+     - The CSA tail is 40 uA with a 10 um² input pair, and the folding sinks carry 7 uA above
+       the pair. The first synchroniser stage samples on the falling clock edge, so the pump
+       follows a comparator edge by 5 ns to 15 ns. The comparator's second stage runs at
+       6 uA and its layout keeps its high-impedance nodes short.
+     - pump_cycle row on the drawn core (and pump_cycle_stretch); latency checks in
+       tests/rtl/pump_ctrl_tb.sv.
    * - R18
-     - At ss, 1.62 V and 70 C the CSA's linear floor lies above the level that one package
-       leaves after a crossing 20 mV over the threshold, so the pump-cycle run settled onto
-       the floor and not onto its charge-balance value.
+     - At ss, 1.62 V and 70 C the CSA's linear floor lay above the level that one package
+       leaves after a crossing 20 mV over the threshold.
      - serious
-     - The pump_cycle bench measures the CSA's linear range at its own corner and
-       temperature and refuses a settled output outside it. The range comes from ramps on
-       the analog level with the comparator as load, read as csa_tb reads out_low_v and
-       out_high_v. Moving the window or the floor is left to the CSA.
-     - pump_cycle (out_low_v, out_high_v); the run at 70 C is refused and stands in
-       signoff/pending.
+     - The window is 0.1 V higher (vref 0.6 V, vth 0.7 V, vp_in 1.3 V), the cascode bias sits
+       lower and the top mirror is resized, so the output in use (0.48 V to 1.05 V) lies
+       inside the linear range at every corner, both temperature ends and the crossed
+       corners. The pump_cycle bench measures the range at its own corner and temperature
+       and refuses a settled output outside it.
+     - csa_range_low and csa_range_high rows; pump_cycle (out_low_v, out_high_v);
+       test_pump_cycles_settle_near_the_floor, test_linear_range_finds_both_ends.
    * - R19
      - ten_packages divided by the instance's own package, so every instance counted ten
        and the figure was the leakage term alone.
@@ -188,14 +211,56 @@ are built.
        the analog level with mismatch off, and fails unless the log shows that ngspice took
        MC_MM_SWITCH = 0.
      - ten_packages_slow; test_count_sees_a_package_off_by_ten_percent.
+   * - R20
+     - In reset the amplifier had 40 to 42 degrees of phase margin, and the level after
+       release moved by 35 mV as the reset width went from 35 ns to 60 ns.
+     - moderate
+     - A stronger reset switch (W=2, L=0.15) and a 0.7 pF load switched onto the output only
+       in reset, and a smaller top mirror for a fast mirror node.
+     - csa_reset_stability (the reset case of csa_loop) and csa_reset_recovery (csa_tb,
+       35 ns against 60 ns from 0.95 V, at most 10 mV).
    * - R21, R23
      - The whole sign-off took 218 CPU minutes, about 110 minutes on two cores, before any
        block is extracted.
      - serious
      - The budget is 150 CPU minutes with the drawn core extracted. The package bench and
-       the mismatch-free reference are block decks, the calibration is one injection, and
-       the transients run with KLU and a 2 ns maximum step.
-     - The CPU table below.
+       the mismatch-free reference are block decks, the calibration is one injection, the
+       transients run with KLU and a 2 ns maximum step, and the noise deck finds the
+       comparator's trip point by bisection in seconds.
+     - The CPU line that .ci/run prints; the CPU table below.
+   * - R22
+     - The package is C_X (V_P - V_in), so it follows the CSA input: the 0.2 uA frames
+       counted 0.7% to 1.0% low, and an overload counted 10% low with nothing to show it.
+     - serious
+     - More CSA transconductance (R17) for the rated rates. pump_tb prints the package with
+       the input pulled from 0.6 V to 0.3 V, and a pump that does not follow the input was
+       not found within the binding rows, because the package of a precharged capacitor is
+       its voltage span by construction. The overrange flag and the overload record come
+       with the counter and the model.
+     - pump_tb package_rise_pct; counted_charge at 0.2 uA; the counter and model rows in
+       signoff/pending.
+   * - R24
+     - The power left after the counter, latch and an overrange detector was smaller than
+       the first channel suggested.
+     - serious
+     - The CSA takes about 21 uA more and the comparator 2 uA more, which leaves room for
+       the 8 uW of counter and latch and a detector of at most 1 uA under 190 uW.
+     - channel_power row.
+   * - R25
+     - With the counter and latch in Icarus, the power bench would lose their supply
+       current.
+     - serious
+     - The power bench keeps every logic cell at transistor level. Only the frames may use
+       d_cosim once the counter exists.
+     - channel_power row (power bench with the sequencer cells in the kit's netlists).
+   * - R26
+     - The noise split into about 0.095 fC from the CSA core, 0.042 fC from the bias block
+       and 0.044 fC from vref, so a quiet vref alone still left 0.104 fC.
+     - serious
+     - The budget was rebuilt from weighted contributions of each device (see Design
+       failures, CSA). The bias line and vref are filtered, and the core's input
+       capacitance is lower.
+     - csa_noise and csa_noise_temperature rows.
    * - R27
      - A package deck without the comparator unloads the CSA output, which shortens the
        settling and raises the package.
@@ -204,6 +269,90 @@ are built.
        the CSA's load and biased from the bias block. Only the sequencer is left out (see
        Departures).
      - package bench; package_nominal and package_sigma rows.
+
+Crossed corners
+---------------
+
+`make crossed` runs each block's bench once, outside CI, at corners that the
+specification's ranges allow but the locked corners do not name. A bench whose rows sweep
+the temperature runs at -20 C and 70 C at each of them. The table gives the worst figure
+of each bench over those runs, from one run of `make crossed` with the CSA, the comparator
+and the pump drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process, supply, temperature, passives
+   * - ss_1v62_hot
+     - ss, 1.62 V, 70 C, high
+   * - ff_1v62_hot
+     - ff, 1.62 V, 70 C, low
+   * - ff_1v98_cold
+     - ff, 1.98 V, -20 C, low
+   * - ss_passives_low
+     - ss, 1.62 V, -20 C, low
+   * - ff_passives_high
+     - ff, 1.98 V, 70 C, high
+   * - sf_1v62, fs_1v62
+     - sf and fs, 1.62 V, 27 C, nominal
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - worst over the crossed corners
+     - where
+   * - csa_tb
+     - out_low_v, out_high_v (rows at most 0.48 V, at least 1.05 V)
+     - 0.4446 V, 1.0664 V
+     - fs_1v62 at 70 C
+   * - csa_tb
+     - reset_width_shift_mv (at most 10 mV)
+     - 4.58 mV
+     - ff_passives_high at 70 C
+   * - csa_tb
+     - settle_ns
+     - 39.6 ns
+     - sf_1v62 at -20 C
+   * - csa_loop
+     - phase_margin_deg, reset_phase_margin_deg (at least 60)
+     - 70.2, 66.5 deg
+     - fs_1v62 at -20 C, ff_1v98_cold at -20 C
+   * - noise
+     - charge_noise_fc (at most 0.1 fC)
+     - 0.0919 fC
+     - ss_1v62_hot at 70 C
+   * - comparator_tb
+     - delay_ns (at most 12 ns), trip_offset_mv
+     - 9.11 ns, -3.23 mV
+     - ss_passives_low, fs_1v62
+   * - pump_tb
+     - package_fc (16 fC to 24.5 fC), residue_fc
+     - 17.22 to 22.75 fC, 0.245 fC
+     - ss_passives_low and ff_passives_high, ss_passives_low
+   * - refbuf_tb
+     - vp_rate_error_mv
+     - 4.09 mV
+     - ss_1v62_hot
+   * - refbuf_loop
+     - phase_margin_deg (at least 60)
+     - 69.1 deg
+     - ss_passives_low at 70 C
+   * - bias_tb
+     - ib_csa_ua, ib_cmp_ua, ib_buf_ua
+     - 2.00 to 2.05 uA
+     - every crossed corner
+
+The first crossed run found the CSA's range short: the top at 1.049 V at ff, 1.62 V and
+70 C and at 1.024 V at fs, 1.62 V and 70 C, and the bottom at 0.483 V at ss with low
+passives and 70 C. A wider cascode-bias diode and a resized top mirror mended the circuit,
+and the rows csa_range_low and csa_range_high now hold the range at the locked corners at
+both temperature ends. The same run read a bottom of 0.572 V at sf, 1.62 V and -20 C, which
+was the comparator's kick in csa_tb's reference band and not the circuit (see Design
+failures, CSA). Every crossed case now meets every row of its bench, so none is listed in
+signoff/pending.
 
 Departures from the plan
 ------------------------
@@ -278,124 +427,102 @@ Departures from the plan
 * We kept the free-running 100 MHz sequencer clock. A clock that runs only while the
   comparator is high or a pump is in progress would save most of the three quarters of a
   channel transient that the clock costs (it would be busy about 40% of a 0.1 uA frame) and
-  most of the sequencer's 8 uW. To keep the 10 ns to 21 ns latency of the pump-cycle
+  most of the sequencer's 8 uW. To keep the 5 ns to 15 ns latency of the pump-cycle
   budget, though, its gate must open on the comparator's own asynchronous edge, and a gate
   latch that sees that edge as the clock rises can pass a runt pulse to the synchroniser,
   so the change is neither simple nor safe enough for the first cut.
 * The pump_cycle injections start from a reset baseline rather than from the level left by
   the previous pump, so the injected charge can be sized once from the instance's gain (case
   C2).
-* The CSA input pair is 30 um^2 a device rather than 15 um^2, for the folding-node resistance.
-  Its folding sinks are degenerated by 7 kOhm of poly resistor, because the kit's NMOS thermal
-  noise is about 2.2 times 4kT gm. With plain long sinks the noise was 0.173 fC.
-* The comparator input pair is 8 um^2 a device, for a trip offset of 6.3 mV sigma without
+* The operating window is 0.1 V above the plan's: vref 0.6 V, vth 0.7 V and vp_in 1.3 V, so
+  the package span V_P - V_in stays 0.7 V. The output in use is 0.48 V to 1.05 V. The CSA's
+  input pair keeps about 0.45 V for its tail at ss, 1.62 V and -20 C, and the reference
+  buffer's NMOS pair works at 1.3 V with the same 12 uA (refbuf_tb and refbuf_loop at every
+  corner).
+* The first synchroniser stage samples the comparator on the falling clock edge and the pump
+  flop stays on the rising edge, so a pump follows a comparator edge by 5 ns to 15 ns instead
+  of 10 ns to 21 ns, and the first stage has 5 ns to resolve.
+* The CSA input pair is 10 um² a device (W=20, L=0.5), below the plan's 15 um², because the
+  input capacitance sets both the noise and the settling. Its offset enters package_sigma.
+  The folding sinks are degenerated by 5 kOhm of poly resistor and carry 27 uA, 7 uA more
+  than the pair, because the kit's NMOS thermal noise is about 2.2 times 4kT gm and because
+  a dump that steers the pair must not starve the mirror side.
+* The CSA has three parts that the plan does not list: two PMOS capacitors of about 5 pF on
+  vref, a filter of a long PMOS and a PMOS capacitor on the gates of its current mirrors,
+  and a 0.7 pF load that the reset switches onto its output only during reset (R15, R20,
+  R26). The CSA takes about 58 uA at tt, the comparator about 16 uA.
+* The comparator input pair is 8 um² a device, for a trip offset of 6.3 mV sigma without
   trim.
+* The CSA's open-loop gain is about 55 dB rather than 60 dB, so the virtual ground moves by
+  about 1 mV over the output in use (see Design failures, CSA).
 
 CPU time
 --------
 
-The command benches print the CPU seconds of their ngspice runs (cpu_s). The plain decks
-were timed with `time` around `signoff sim` at tt, signoff's own work included. All figures
-are on the schematic netlists, on this 8-core machine, which two other workers shared.
-
-Before and paired come from single runs of the benches before and after this change, side by
-side in groups of up to three at a load of 1.5 to 6 (tt, and ss_cold for ten_packages and
-pump_cycle). The last two columns come from one whole `signoff run -j 3` of
-signoff/tulpix.toml at a load of 2.3 to 6.0, mostly about 4.5. That run took 4170 CPU
-seconds (user and sys), which matches the sum of the table.
+The whole `.ci/run` on a clean clone took 80.8 CPU minutes (user and sys, which it prints
+at its end) and 13.7 minutes on this 8-core machine, with the CSA, the comparator and the
+pump extracted. On two cores that is about 40 minutes of arithmetic, and more with the
+slowdown of a loaded machine. The run was not repeated on two cores. The command benches print
+the CPU seconds of their ngspice runs (cpu_s), measured inside that run with all cores
+busy. The plain decks are estimated from the check times that signoff reports and from
+single runs.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - runs in a whole sign-off
-     - CPU seconds a run, before
-     - paired
-     - in the whole sign-off
-     - CPU seconds in the whole sign-off
+     - CPU seconds a run
+     - CPU minutes in all
    * - frame at 0.02 uA
      - 3
-     - 154
-     - 141
-     - 97 to 124
-     - 330
+     - 181 to 185
+     - 9.1
    * - frame at 0.1 uA
      - 3
-     - 193
-     - 167
-     - 131 to 160
-     - 443
+     - 230 to 269
+     - 12.3
    * - frame at 0.2 uA, with ss_cold at 70 C
      - 4
-     - 193
-     - 199
-     - 196 to 223
-     - 843
+     - 237 to 295
+     - 17.7
    * - frame at 0.6 uA, for the model row only
      - 3
-     - 268
-     - 281
-     - 325 to 335
-     - 993
+     - 355 to 384
+     - 18.6
    * - package
      - 33 (three corners, 30 samples at tt)
-     - 41 to 46
-     - 1.5 to 3.1
-     - 1.3 to 2.2
-     - 57
+     - 1.4 to 2.8
+     - 1.1
    * - ten_packages (reference deck and counting run)
      - 10
-     - 136
-     - 44
-     - 38 to 55
-     - 459
+     - 49 to 58
+     - 8.8
    * - pump_cycle (levels deck and ten injections)
      - 2
-     - 101 to 123
-     - 83 to 84
-     - 81
-     - 162
+     - 75 to 81
+     - 2.6
    * - power
      - 1
-     - 49
-     - 49
-     - 57
-     - 57
-   * - noise
-     - 3
-     - 265
-     - 265
-     -
-     - about 800
-   * - csa_loop
-     - 6
-     - 2
-     - 2
-     -
-     - 12
-   * - refbuf_loop
-     - 6
-     - 1.3
-     - 1.3
-     -
-     - 8
-   * - build and tests (`make test`)
+     - 65
+     - 1.1
+   * - noise, csa_tb, csa_loop, refbuf_loop
+     - 6 each
+     - about 12, 20, 3 and 1.3
+     - about 3.6
+   * - the four drawn-block configurations, faults included
+     - 4
+     - 25 to 100
+     - about 4
+   * - builds and tests (`make test`)
      - 1
-     - 5
-     - 5
-     -
-     - 5
+     - about 30
+     - 0.5
 
-The whole sign-off of the schematic thus takes about 4170 CPU seconds, or 70 CPU minutes,
-against the 150 CPU minutes that `.ci/run` may take with the drawn core extracted. The same
-benches before this change would have taken about 105 CPU minutes on this machine (the
-runs of the Before column, with 12 frames). The frames are 63% of the total. The three
-frames at 0.6 uA alone take 17 CPU minutes, and they serve only the model_agreement row,
-which is pending until the model is built. The noise deck takes 13 CPU minutes and is
-being rebuilt to take seconds. The plan keeps 44 CPU minutes for the logic bench, the
-flow, the drawn-block configurations and the faults, so about 36 CPU minutes are left for
-the growth of the channel transients with the extracted core.
-
-The reltol of 1e-4 costs the frames about what the shorter calibration saves, because
-every clock edge takes more time points. Most of a channel transient is the 100 MHz clock,
-which sets the time step on every edge of about 500 transistors.
+The frames are 58 of the 81 CPU minutes, and the three frames at 0.6 uA alone take 19
+minutes for the model_agreement row, which is pending until the model is built. A frame
+on the extracted core took about 1.3 times what the schematic frames took in the last
+sign-off of the schematic, though the loads of the two runs differed. The plan keeps the logic
+bench and the flow (about 9 CPU minutes) and two more faults for the next step, which
+leaves about 60 CPU minutes of the 150. The next lever, if it is needed, is a reltol of
+2e-4 in the channel runs only, worth 17% of a frame for about 0.04% of package.

@@ -107,6 +107,13 @@ Settling slower than planned
       MIM): 62.5 ns at 70 C and 60.2 ns at -20 C on the extracted CSA, comparator and pump,
       inside the 65 ns stretch row.
 
+Package spread above the stretch row
+   The package spread over 30 mismatch samples rose from 0.34% to 0.61% (package, tt, drawn
+   CSA), above the 0.5% stretch row, when the CSA's input pair went from 30 um² to 10 um² a
+   device. Its offset, about 3.4 mV sigma, divides the 0.7 V span of the package. The
+   smaller pair was kept for the noise and the settling, and the binding 1.5% row keeps
+   more than half of its margin.
+
 Noise over the limit with the channel's bias and reference
    With the CSA fed from the bias block and vref through the channel's 10 kOhm and 1 pF,
    the first cut gave 0.113 fC at ff_hot and 0.116 fC at ss and 70 C in a sizing copy of the
@@ -117,8 +124,9 @@ Noise over the limit with the channel's bias and reference
    PMOS (1 MOhm to 30 MOhm over the corners) and a 10 um x 10 um PMOS capacitor, and the
    cascode bias line has its own 6 um x 6 um capacitor. With the first-cut core that gave
    0.102 fC at ss and 70 C. The core changes of the settling entry (smaller input pair,
-   more current, a larger load) bring the worst to 0.0919 fC (noise, ss_cold at 70 C, drawn
-   CSA), against the 0.095 fC that the drawn core must keep.
+   more current, a larger load) bring the worst to 0.0937 fC (noise, ss_cold at 70 C, drawn
+   CSA, with the estimated wiring of the drawn nets taken out of the bench), against the
+   0.095 fC that the drawn core must keep.
 
 Reset loop with 40 degrees of phase margin
    In reset the amplifier runs at unity gain through the reset switch and sees C_in on its

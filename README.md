@@ -22,78 +22,85 @@ front end of XIDer to SKY130 (the XIDer readout ASIC thesis, sections 5.3.2 and 
                                 iref --[ bias ]-- ib_csa, ib_cmp, ib_buf
 ```
 
-The whole channel exists as first-cut transistors at the schematic level. The five analog
-leaves are xschem schematics, the pump sequencer is SystemVerilog synthesised to
-sky130_fd_sc_hd and simulated as the kit's cell netlists, and the two levels above them are
-hand-written SPICE. The analog level (`tulpix_analog`) holds the five leaves and their
-estimated wire loads, and the channel (`tulpix_channel`) adds the sequencer to it, so the
-block decks and the channel benches simulate one netlist.
+The channel exists in transistors, and its core is drawn. The five analog leaves are xschem
+schematics, the pump sequencer is SystemVerilog synthesised to sky130_fd_sc_hd and simulated
+as the kit's cell netlists, and the two levels above them are hand-written SPICE. The analog
+level (`tulpix_analog`) holds the five leaves and the estimated wire loads of the nets that
+no drawn block owns, and the channel (`tulpix_channel`) adds the sequencer to it, so the
+block decks and the channel benches simulate one netlist. The CSA (as its amplifier
+`csa_ota` and the block around it), the comparator and the pump are drawn by one Magic script
+each in layout/, and every bench simulates their extracted netlists (capacitance only). The
+reference buffer and the bias block are still schematics.
 
 ## Results
 
-Every figure comes from `signoff run signoff/tulpix.toml` on the schematic netlists with
-estimated wire loads. The comparator, the pump and the CSA have since been drawn (layout/),
-and signoff/tulpix.toml now simulates their extracted netlists. The table has not been rerun
-with them. Each drawn block has a configuration of its own, listed below the table.
+The figures below come from one `.ci/run` on a clean clone, from `signoff run
+signoff/tulpix.toml` with the CSA, the comparator and the pump extracted and the reference
+buffer and the bias block on their schematics. signoff prints "on the schematic" for these
+rows because two of the five leaves are schematics. The margin column holds the target that
+the drawn core must keep against the limit, where there is one.
 
-| row | limit | figure | bench and where |
-|---|---|---|---|
-| counted_charge_typical | at most 2% | 0.13% at 0.1 uA, 0.95% at 0.2 uA | frame, tt |
-| counted_charge | at most 2% at every corner, extracted | 0.95% worst (tt, 0.2 uA), on the schematic | frame, tt, ss_cold, ff_hot at 0.02, 0.1 and 0.2 uA |
-| counted_charge_slow_hot (project) | at most 2% | 0.90% | frame, ss_cold at 70 C, 0.2 uA |
-| ten_packages_slow | at most 1 package | 0.061 packages in every sample | ten_packages, ss_cold, 10 mismatch samples |
-| package_sigma | at most 1.5% (stretch 0.5%) | 0.34% | package, tt, 30 mismatch samples |
-| package_nominal (project) | 16 fC to 24.5 fC | 20.06 fC at tt, 23.20 fC at ss_cold, 17.26 fC at ff_hot | package |
-| csa_noise | at most 0.1 fC | 0.096 fC worst (ff_hot) | noise, every corner |
-| pump_cycle | at most 80 ns (stretch 65 ns) | 73.68 ns at -20 C, refused at 70 C | pump_cycle, ss_cold at -20 C and 70 C |
-| pump_cycle_input (project) | at most 15 ns | 2.92 ns at -20 C | pump_cycle, ss_cold |
-| baseline_hold (project) | no pump | none | frame, every corner, 0.1 and 0.2 uA |
-| channel_power | at most 200 uW | 135.4 uW (127.0 uW analog, 8.4 uW logic) | power, tt |
-| csa_stability | at least 60 deg | 65.7 deg worst (ff_hot, -20 C) | csa_loop, every corner at -20 C and 70 C |
-| refbuf_stability | at least 60 deg | 69.8 deg worst (ff_hot, 70 C) | refbuf_loop, every corner at -20 C and 70 C |
-| model_agreement, logic and flow rows | | not measured, the model, the counter and the flow are not built | |
+| row | limit | figure | margin target | bench and where |
+|---|---|---|---|---|
+| counted_charge | at most 2% at every corner | 0.80% worst (tt, 0.2 uA) | at most 1.0% at 0.2 uA: 0.80%, 0.74%, 0.61% at tt, ss_cold, ff_hot | frame, tt, ss_cold, ff_hot at 0.02, 0.1 and 0.2 uA |
+| counted_charge_typical | at most 2% | 0.02% at 0.1 uA, 0.80% at 0.2 uA | | frame, tt |
+| counted_charge_slow_hot (project) | at most 2% | 0.82% | at most 1.0%: met | frame, ss_cold at 70 C, 0.2 uA |
+| ten_packages_slow | at most 1 package | 0.061 packages in every sample | | ten_packages, ss_cold, 10 mismatch samples |
+| package_sigma | at most 1.5% (stretch 0.5%) | 0.61%, stretch missed | | package, tt, 30 mismatch samples |
+| package_nominal (project) | 16 fC to 24.5 fC | 19.86 fC at tt, 22.58 fC at ss_cold, 17.43 fC at ff_hot | | package |
+| csa_noise | at most 0.1 fC | 0.090 fC worst (ff_hot) | at most 0.095 fC: met | noise, every corner |
+| csa_noise_temperature (project) | at most 0.1 fC | 0.0937 fC worst (ss_cold at 70 C) | at most 0.095 fC: met, 1.3% to spare | noise, every corner at -20 C and 70 C |
+| pump_cycle | at most 80 ns (stretch 65 ns) | 62.5 ns worst (70 C; -20 C: 60.2 ns), stretch met | at most 72 ns: met | pump_cycle, ss_cold at -20 C and 70 C |
+| pump_cycle_input (project) | at most 15 ns | 2.6 ns | | pump_cycle, ss_cold |
+| baseline_hold (project) | no pump | none | | frame, every corner, 0.1 and 0.2 uA |
+| channel_power | at most 200 uW | 174.4 uW (166.0 uW analog, 8.3 uW logic) | at most 190 uW: met, 16 uW left for the counter, latch and overrange detector | power, tt |
+| csa_stability | at least 60 deg | 70.5 deg worst (tt, -20 C) | | csa_loop, every corner at -20 C and 70 C |
+| csa_reset_stability (project) | at least 60 deg | 66.5 deg worst (ff_hot, -20 C) | | csa_loop in reset, every corner at -20 C and 70 C |
+| csa_reset_recovery (project) | at most 10 mV | 3.4 mV worst (ff_hot, 70 C) | | csa_tb, every corner at -20 C and 70 C |
+| csa_range_low, csa_range_high (project) | bottom at most 0.48 V, top at least 1.05 V | 0.441 V and 1.108 V worst (ss_cold, 70 C) | | csa_tb, every corner at -20 C and 70 C |
+| refbuf_stability | at least 60 deg | 69.8 deg worst (ff_hot, 70 C) | | refbuf_loop, every corner at -20 C and 70 C |
+| model_agreement, logic and flow rows | | not measured, the model, the counter and the flow are not built | | |
 
-The frame at 0.2 uA counts low because the package grows with the input current that flows
-while the dump switch is open (doc/failures.rst has the numbers). Every sample of
-ten_packages counts ten pumps, so its figure is the leakage over the count (0.061 of a
-package). The pump cycle at ss_cold and 70 C is refused, because one package after the
-crossing leaves the CSA output at 0.417 V, below its linear floor of 0.437 V there, so the
-output settles onto the floor. A 5 us frame, calibration included, takes 1.6 to 5.6 CPU
-minutes on the schematic at 0.02 uA to 0.6 uA, and the whole sign-off about 70 CPU minutes.
+The 0.2 uA frames count low because the package grows with the input current that flows
+while the dump switch is closed, and the reference buffer does not recover fully between
+pumps at that rate (see doc/failures.rst). Every sample of ten_packages counts ten pumps,
+so its figure is the leakage over the count. The package spread rose from 0.34% to 0.61%
+when the CSA's input pair shrank from 30 um² to 10 um² a device, so the 0.5% stretch row,
+which gates nothing, is now missed.
 
 The drawn blocks are judged on their DRC, their LVS and one row on their extracted
-netlists. The CSA is drawn as its amplifier, which csa_loop benches alone, and the block
-around it. Wiring is all the capacitance that Magic extracts outside the devices, supply to
-supply included.
+netlists, in configurations of their own (same `.ci/run`). Wiring is all the capacitance that Magic extracts
+outside the devices, supply to supply included.
 
 | configuration | row | figure (tt, ss_cold, ff_hot) | area | wiring |
 |---|---|---|---|---|
-| signoff/comparator.toml | delay, at most 12 ns | 10.8, 11.7, 9.7 ns | 517 um² | 65 fF |
-| signoff/pump.toml | package, 16 fC to 24.5 fC | 19.8, 22.5, 17.4 fC | 862 um² | 84 fF |
+| signoff/comparator.toml | delay, at most 12 ns | 8.03, 9.11, 6.36 ns | 386 um² | 46 fF |
+| signoff/pump.toml | package, 16 fC to 24.5 fC | 19.84, 22.55, 17.40 fC | 862 um² | 84 fF |
 | signoff/csa_ota.toml | phase_margin, at least 60 deg | 70.9, 70.7, 71.7 deg | 3694 um² | 288 fF |
-| signoff/csa.toml | settling, at most 40 ns | 30.6, 28.2, 34.0 ns | 6698 um² | 459 fF |
+| signoff/csa.toml | settling, at most 40 ns | 28.2, 26.4, 31.0 ns | 6698 um² | 459 fF |
 
-Rows that are not met, and the parts that are not built yet, are listed in
-`signoff/pending` with their reasons. The pump-cycle stretch row (65 ns) is missed by 9 ns
-at -20 C. It gates nothing, so signoff prints it as a note and keeps no pending row for it.
-The CSA settles with a time constant of about 9 ns within its 40 uA, and 65 ns needs about
-7 ns.
+signoff/pump.toml also plants two faults in copies of the project: the precharge switch
+driven on the wrong phase, which the package row catches, and the dummy switch's gate left
+off its net in the layout, which LVS catches. The whole `.ci/run` took 80.8 CPU minutes
+(13.7 minutes on eight cores), of which the 13 frames took 55. Rows that are not met, and
+the parts that are not built yet, are listed in `signoff/pending` with their reasons.
 
 ## Blocks
 
 | block | file | ports | content |
 |---|---|---|---|
-| `csa` | xschem/csa.sch, csa_ota.sch | in out vref rst ibias vdda vssa | folded-cascode OTA with a low-threshold PMOS pair and degenerated folding sinks, C_f of 100 fF (cap_mim_m3_1), reset switch with its dummy |
-| `comparator` | xschem/comparator.sch | inp inn out ibias vdda vssa | PMOS-input differential stage, common-source stage, two inverters |
-| `pump` | xschem/pump.sch | pump vp out vdda vssa | C_X on VSSA precharged to vp by a PMOS switch and dumped into the CSA input by an NMOS switch with a half-size dummy, local non-overlap generator |
+| `csa` | xschem/csa.sch, csa_ota.sch; layout/csa.tcl, csa_ota.tcl | in out vref rst ibias vdda vssa | folded-cascode OTA with a low-threshold PMOS pair and degenerated folding sinks, a filtered mirror bias, C_f (cap_mim_m3_1, about 105 fF drawn), a load MIM, reset switch with its dummy and a reset-only load, vref decoupling |
+| `comparator` | xschem/comparator.sch; layout/comparator.tcl | inp inn out ibias vdda vssa | PMOS-input differential stage, common-source stage, two inverters |
+| `pump` | xschem/pump.sch; layout/pump.tcl | pump vp out vdda vssa | C_X on VSSA precharged to vp by a PMOS switch and dumped into the CSA input by an NMOS switch with a half-size dummy, local non-overlap generator |
 | `refbuf` | xschem/refbuf.sch, refbuf_amp.sch | in out ibias vdda vssa | two-stage Miller buffer with an NMOS pair in unity gain, 0.8 pF on its output |
 | `bias` | xschem/bias.sch | iref ib_csa ib_cmp ib_buf vdda vssa | one NMOS diode for the 5 uA bench current, 2 uA sinks to each block |
-| `pump_ctrl` | rtl/pump_ctrl.sv | clk rst_n enable comp pump pump_strobe (vddd vssd) | sampling flop, pump flop as the second synchroniser stage, three cycles of pump and two of precharge |
-| `tulpix_analog` | spice/tulpix_analog.spice, spice/tulpix_wires.spice | in out vref vth vp_in iref rst comp pump vdda vssa vssd | the five leaves and their wire loads |
+| `pump_ctrl` | rtl/pump_ctrl.sv | clk rst_n enable comp pump pump_strobe (vddd vssd) | sampling flop on the falling clock edge, pump flop as the second synchroniser stage, three cycles of pump and two of precharge |
+| `tulpix_analog` | spice/tulpix_analog.spice, spice/tulpix_wires.spice | in out vref vth vp_in iref rst comp pump vdda vssa vssd | the five leaves and the wire loads of nets that no drawn block owns |
 | `tulpix_channel` | spice/tulpix_channel.spice | in out vref vth vp_in iref rst clk rst_n enable comp pump pump_strobe vdda vssa vddd vssd | the analog level, the synthesised sequencer and the clock wire |
 
-The operating point is the plan's: package 20 fC at tt from C_X (1.2 V − 0.5 V), vref 0.5 V,
-vth 0.6 V, vp_in 1.2 V, iref 5 uA, pump clock 100 MHz.
+The operating point is the plan's, with the window 0.1 V higher: package 20 fC at tt from
+C_X (1.3 V − 0.6 V), vref 0.6 V, vth 0.7 V, vp_in 1.3 V, iref 5 uA, pump clock 100 MHz. The
+CSA output in use runs from 0.48 V to 1.05 V.
 
 ## Frame and calibration
 
@@ -127,12 +134,25 @@ and the injected charge:
 
     make frame
 
-Run the tests (netlists, synthesis, the sequencer testbench and the measurement tests):
+Run the tests (netlists, synthesis, layouts, the sequencer testbench and the measurement
+tests):
 
     make test
 
-CI runs `.ci/run`, which does both builds, the tests and `signoff run` on every
-configuration in signoff/, and prints signoff/pending.
+Draw the CSA, the comparator and the pump into build/layout, and render their pictures into
+doc/:
+
+    make layout
+    make pictures
+
+Run each block's bench once at the crossed corners of crossed/tulpix_crossed.toml (ss and
+ff at 1.62 V and 70 C, ff at 1.98 V and -20 C, the passives against the transistors, sf
+and fs). This is kept out of CI and takes about 20 CPU minutes:
+
+    make crossed
+
+CI runs `.ci/run`, which does the builds, the tests and `signoff run` on every
+configuration in signoff/, prints signoff/pending and ends with its own CPU time.
 
 ## Documents
 
