@@ -109,10 +109,11 @@ Settling slower than planned
 
 Package spread above the stretch row
    The package spread over 30 mismatch samples rose from 0.34% to 0.61% (package, tt, drawn
-   CSA), above the 0.5% stretch row, when the CSA's input pair went from 30 um² to 10 um² a
-   device. Its offset, about 3.4 mV sigma, divides the 0.7 V span of the package. The
-   smaller pair was kept for the noise and the settling, and the binding 1.5% row keeps
-   more than half of its margin.
+   CSA), above the 0.5% stretch row, after the CSA's input pair went from 30 um² to 10 um² a
+   device. Its offset, about 3.4 mV sigma by the kit's 10.9 mV um, divides the 0.7 V span of
+   the package, which accounts for most of the rise. The other contributions were not split
+   out. The smaller pair was kept for the noise and the settling, and the binding 1.5% row
+   keeps more than half of its margin.
 
 Noise over the limit with the channel's bias and reference
    With the CSA fed from the bias block and vref through the channel's 10 kOhm and 1 pF,

@@ -65,8 +65,8 @@ The 0.2 uA frames count low because the package grows with the input current tha
 while the dump switch is closed, and the reference buffer does not recover fully between
 pumps at that rate (see doc/failures.rst). Every sample of ten_packages counts ten pumps,
 so its figure is the leakage over the count. The package spread rose from 0.34% to 0.61%
-when the CSA's input pair shrank from 30 um² to 10 um² a device, so the 0.5% stretch row,
-which gates nothing, is now missed.
+after the CSA's input pair shrank from 30 um² to 10 um² a device, whose offset accounts for
+most of it, so the 0.5% stretch row, which gates nothing, is now missed.
 
 The drawn blocks are judged on their DRC, their LVS and one row on their extracted
 netlists, in configurations of their own (same `.ci/run`). Wiring is all the capacitance that Magic extracts
