@@ -3,15 +3,7 @@
 set top comparator
 
 # Drawing helpers
-# Every coordinate is in um and is snapped to the 5 nm grid.
-proc grid {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
+source layout/draw.tcl
 
 # A kit device centred at (x, y), with pins NAME.sJ and NAME.tJ at the lower and upper end
 # of stripe j, and NAME.gK and NAME.bK on the upper and lower poly contact of gate k.
@@ -93,12 +85,6 @@ proc via1 {x y} {
     rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
 }
 
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-}
-
 proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m3 [expr {$x - 0.19}] [expr {$y - 0.32}] [expr {$x + 0.19}] [expr {$y + 0.32}]
@@ -135,11 +121,6 @@ proc net {name upper lower {riser {}} {layer m3}} {
     }
     if {[llength $upper]} { set ::span_up($name) [track $::up($name) $upper $riser $layer] }
     if {[llength $lower]} { set ::span_down($name) [track $::down($name) $lower $riser $layer] }
-}
-
-proc port {name layer x y} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    label $name c $layer
 }
 
 drc off

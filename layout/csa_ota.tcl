@@ -3,22 +3,7 @@
 set top csa_ota
 
 # Drawing helpers
-# Every coordinate is in um and is snapped to the 5 nm grid.
-proc grid {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc place {name cell x y} {
-    load $::top
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
-    identify $name
-}
+source layout/draw.tcl
 
 # A kit device centred at (x, y), with pins for the metal2 drops:
 # NAME.sJ and NAME.tJ at the lower and upper end of stripe j, NAME.gK and NAME.bK on the
@@ -98,12 +83,6 @@ proc via1 {x y orient} {
     }
 }
 
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-}
-
 proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
@@ -142,11 +121,6 @@ proc net {name tracks {risers {}}} {
         rect m4 [expr {$x - 0.165}] [expr {$y1 - 0.165}] [expr {$x + 0.165}] [expr {$y2 + 0.165}]
         foreach y $levels { via3 $x $y }
     }
-}
-
-proc port {name layer x y} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    label $name c $layer
 }
 
 drc off

@@ -3,15 +3,7 @@
 set top pump
 
 # Drawing helpers
-# Every coordinate is in um and is snapped to the 5 nm grid.
-proc grid {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
+source layout/draw.tcl
 
 # A kit device centred at (x, y), with pins for the metal2 drops:
 # NAME.sJ and NAME.tJ at the lower and upper end of stripe j, NAME.gK and NAME.bK on the
@@ -65,12 +57,6 @@ proc via1 {x y orient} {
     }
 }
 
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-}
-
 # A metal3 track at height y, reached from each pin by a metal2 drop
 proc track {y pins extra_x} {
     set xs $extra_x
@@ -118,11 +104,6 @@ proc mim {name x y w dummy} {
     if {$dummy} {
         rect m4 [expr {$x - $w / 2.0 - 1.3}] [expr {$y - 0.5}] [expr {$x - $w / 2.0 + 0.3}] [expr {$y + 0.5}]
     }
-}
-
-proc port {name layer x y} {
-    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    label $name c $layer
 }
 
 drc off
