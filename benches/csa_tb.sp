@@ -77,32 +77,8 @@ let late = (time gt 600n) & (time lt 950n)
 let outside = late & (abs(v(out) - final) gt 2m)
 let settle = 1e9*(vecmax(outside*time) - 600n)
 
-* The slope is taken over 20 ns of a 2 ns grid, so that the time-step noise stays below the
-* 1% that marks the end of the range. Each reference band starts at least 140 mV from the
-* 0.7 V threshold, because the comparator's input kick when it trips bends the slope by
-* about 2% for the next 100 ns.
-linearize out
-let points = length(out)
-let slope = (out[10,points-1] - out[0,points-11])/20n
-let level = (out[10,points-1] + out[0,points-11])/2
-let middle = (time[10,points-1] + time[0,points-11])/2
-
-* top of the linear range: slope 1% below its value from 0.85 V to 0.95 V
-let rising = (middle gt 2100n) & (middle lt 2740n)
-let reference_band = rising & (level gt 0.85) & (level lt 0.95)
-let reference_slope = mean(slope*reference_band)/mean(reference_band)
-let bent_high = rising & (level gt 0.95) & (slope lt 0.99*reference_slope)
-let out_high = vecmin(bent_high*level + (1 - bent_high)*10)
-
-* bottom of the linear range: slope 1% below its value from 0.5 V to 0.56 V
-let falling = (middle gt 1250n) & (middle lt 1790n)
-let reference_band_low = falling & (level gt 0.5) & (level lt 0.56)
-let reference_slope_low = mean(slope*reference_band_low)/mean(reference_band_low)
-let bent_low = falling & (level lt 0.5) & (slope gt 0.99*reference_slope_low)
-let out_low = vecmax(bent_low*level - (1 - bent_low)*10)
-set out_high_v = "$&out_high"
-set out_low_v = "$&out_low"
-setplot previous
+* the linear range is read from these ramps by benches/csa_range.py
+wrdata csa_range.data v(out)
 
 * reset recovery: the baseline 100 ns after release must not depend on the reset width
 meas tran charged find v(out_short) at=430n
@@ -113,8 +89,6 @@ let reset_width_shift_mv = 1000*abs(base_short - base_long)
 echo "idd_ua = $&idd"
 echo "gain_fc_per_v = $&gain"
 echo "settle_ns = $&settle"
-echo "out_high_v = $out_high_v"
-echo "out_low_v = $out_low_v"
 echo "reset_from_v = $&charged"
 echo "reset_width_shift_mv = $&reset_width_shift_mv"
 .endc

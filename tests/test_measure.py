@@ -523,3 +523,39 @@ def test_logged_value_is_read():
 def test_missing_or_garbled_logged_value_fails(text):
     with pytest.raises(MeasurementError):
         logged_value(text, "MC_MM_SWITCH")
+
+
+# csa_tb range script
+
+def csa_tb_ramps(bottom, top):
+    """csa_tb's output over its two ramps, bending softly at `bottom` and `top`."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("csa_range", "benches/csa_range.py")
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    time = np.arange(0.0, 2800 * NS, 0.2 * NS)
+    out = np.full_like(time, BASELINE + 0.2)
+    fall = (time >= 1201 * NS) & (time <= 1801 * NS)
+    out[fall] = BASELINE + 0.2 - 1e6 * (time[fall] - 1201 * NS)
+    out[(time > 1801 * NS) & (time < 1950 * NS)] = BASELINE + 0.2 - 0.6
+    out[(time >= 1950 * NS) & (time < 2051 * NS)] = BASELINE
+    rise = time >= 2051 * NS
+    out[rise] = BASELINE + 2e6 * (time[rise] - 2051 * NS)
+    return script, time, soft_limits(out, bottom, top, 0.02)
+
+
+@pytest.mark.parametrize("bottom, top", [(0.441, 1.108), (0.366, 1.513)])
+def test_csa_range_reads_both_ends_of_csa_tb(tmp_path, bottom, top):
+    script, time, out = csa_tb_ramps(bottom, top)
+    np.savetxt(tmp_path / "csa_range.data", np.column_stack((time, out)))
+    figures = script.measure(tmp_path)
+    # Averaging the slope over 20 ns of the 2 mV/ns rise moves the 1% point of this
+    # softness about 3.2 mV down, and the 2 ns grid quantizes each end to 1 mV to 2 mV.
+    assert figures["out_low_v"] == close(bottom, abs=2e-3)
+    assert figures["out_high_v"] == close(top - 3.2e-3, abs=2e-3)
+
+
+def test_csa_range_fails_without_its_data(tmp_path):
+    script, _, _ = csa_tb_ramps(0.44, 1.1)
+    with pytest.raises(MeasurementError):
+        script.measure(tmp_path)

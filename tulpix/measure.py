@@ -151,9 +151,11 @@ def linear_range(time, values, falling, rising, bands=((0.50, 0.56), (0.85, 0.95
 
     Each end is the output level nearest to its reference band at which the ramp's slope
     has fallen by `bend` below the mean slope inside that band. The slope is taken over
-    `span` on a uniform `grid`, as csa_tb takes it, so that time-step noise stays well
-    below the 1% that marks an end.
+    `span` on a uniform `grid`, so that time-step noise stays well below the 1% that marks
+    an end.
     """
+    # Each band starts at least 140 mV from the 0.7 V threshold, because the comparator's
+    # input kick when it trips bends the slope by about 2% for the next 100 ns.
     ends = []
     steps = int(round(span / grid))
     for (start, stop), (band_low, band_high), sign in zip((falling, rising), bands, (-1, 1)):
