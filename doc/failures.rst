@@ -151,8 +151,8 @@ Range read from a band that the comparator had bent
    output falls linearly to 0.38 V. Its reference band ended 40 mV below the comparator's
    threshold, and the comparator's input kick when it trips bends the ramp's slope by about
    2% for the next 100 ns. Both reference bands now start at least 140 mV from the
-   threshold, and the slope is taken over 20 ns of a 2 ns grid, in csa_tb and in the
-   pump_cycle bench alike.
+   threshold, and the slope is taken over 20 ns of a 2 ns grid. csa_tb and the pump_cycle
+   bench now read the range with one measurement, tulpix.measure.linear_range.
 
 Open-loop gain below 60 dB
    The plan asks for 60 dB so that the virtual ground moves by less than 0.5 mV over the
