@@ -459,9 +459,9 @@ Departures from the plan
 CPU time
 --------
 
-The whole `.ci/run` on a clean clone took 80.8 CPU minutes (user and sys, which it prints
-at its end) and 13.7 minutes on this 8-core machine, with the CSA, the comparator and the
-pump extracted. On two cores that is about 40 minutes of arithmetic, and more with the
+The whole `.ci/run` on a clean clone took 74.4 CPU minutes (user and sys, which it prints
+at its end) and 12.5 minutes on this 8-core machine, with the CSA, the comparator and the
+pump extracted. On two cores that is about 37 minutes of arithmetic, and more with the
 slowdown of a loaded machine. The run was not repeated on two cores. The command benches print
 the CPU seconds of their ngspice runs (cpu_s), measured inside that run with all cores
 busy. The plain decks are estimated from the check times that signoff reports and from
@@ -476,35 +476,35 @@ single runs.
      - CPU minutes in all
    * - frame at 0.02 uA
      - 3
-     - 181 to 185
-     - 9.1
+     - 149 to 160
+     - 7.7
    * - frame at 0.1 uA
      - 3
-     - 230 to 269
-     - 12.3
+     - 188 to 225
+     - 10.3
    * - frame at 0.2 uA, with ss_cold at 70 C
      - 4
-     - 237 to 295
-     - 17.7
+     - 208 to 264
+     - 16.5
    * - frame at 0.6 uA, for the model row only
      - 3
-     - 355 to 384
-     - 18.6
+     - 327 to 348
+     - 16.8
    * - package
      - 33 (three corners, 30 samples at tt)
-     - 1.4 to 2.8
-     - 1.1
+     - 1.8 to 2.7
+     - 1.3
    * - ten_packages (reference deck and counting run)
      - 10
-     - 49 to 58
-     - 8.8
+     - 50 to 64
+     - 9.5
    * - pump_cycle (levels deck and ten injections)
      - 2
-     - 75 to 81
-     - 2.6
+     - 76 to 89
+     - 2.8
    * - power
      - 1
-     - 65
+     - 64
      - 1.1
    * - noise, csa_tb, csa_loop, refbuf_loop
      - 6 each
@@ -519,10 +519,10 @@ single runs.
      - about 30
      - 0.5
 
-The frames are 58 of the 81 CPU minutes, and the three frames at 0.6 uA alone take 19
+The frames are 51 of the 74 CPU minutes, and the three frames at 0.6 uA alone take 17
 minutes for the model_agreement row, which is pending until the model is built. A frame
 on the extracted core took about 1.3 times what the schematic frames took in the last
 sign-off of the schematic, though the loads of the two runs differed. The plan keeps the logic
 bench and the flow (about 9 CPU minutes) and two more faults for the next step, which
-leaves about 60 CPU minutes of the 150. The next lever, if it is needed, is a reltol of
+leaves about 65 CPU minutes of the 150. The next lever, if it is needed, is a reltol of
 2e-4 in the channel runs only, worth 17% of a frame for about 0.04% of package.

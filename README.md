@@ -83,8 +83,8 @@ outside the devices, supply to supply included.
 
 signoff/pump.toml also plants two faults in copies of the project: the precharge switch
 driven on the wrong phase, which the package row catches, and the dummy switch's gate left
-off its net in the layout, which LVS catches. The whole `.ci/run` took 80.8 CPU minutes
-(13.7 minutes on eight cores), of which the 13 frames took 55. Rows that are not met, and
+off its net in the layout, which LVS catches. The whole `.ci/run` took 74.4 CPU minutes
+(12.5 minutes on eight cores), of which the 13 frames took 51. Rows that are not met, and
 the parts that are not built yet, are listed in `signoff/pending` with their reasons.
 
 ## Blocks
