@@ -4,7 +4,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-LEAVES := csa comparator pump refbuf bias
+LEAVES := csa comparator pump refbuf bias injector
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 IIN ?= 1e-7
 
@@ -90,7 +90,8 @@ flow:
 
 rtl-test:
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o build/rtl/pump_ctrl_tb.vvp rtl/pump_ctrl.sv tests/rtl/pump_ctrl_tb.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o build/rtl/pump_ctrl_tb.vvp $(HD_MODELS) \
+		rtl/pump_ctrl.sv tests/rtl/pump_ctrl_tb.sv
 	vvp -n build/rtl/pump_ctrl_tb.vvp | tee build/rtl/pump_ctrl_tb.log
 	grep -q '^PASS pump_ctrl_tb' build/rtl/pump_ctrl_tb.log
 

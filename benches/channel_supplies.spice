@@ -1,14 +1,13 @@
 * Bench supplies and references of the Tulpix channel and its analog level
 
-* supplies, each through its own source impedance
+* supplies as a matrix grid gives them, with no decoupling but what the pixel draws
 vdda_source vdda_s 0 {vdd}
-rdda vdda_s vdda 0.5
-cdda vdda 0 100p
+rdda vdda_s vdda 5
 vssa_source vssa 0 0
 vddd_source vddd_s 0 {vdd}
-rddd vddd_s vddd 0.5
-cddd vddd 0 100p
-vssd_source vssd 0 0
+rddd vddd_s vddd 5
+* the logic's ground current returns to the bench ground through the grid
+rssd vssd vssa 1
 
 * references through real source impedances
 vref_source vref_s 0 0.6

@@ -1,10 +1,20 @@
 * noise: CSA residual charge noise, two samples 5 us apart, in the channel's bias and references
 
-* supplies
+* supplies as a matrix gives them, each with 20 nV/sqrt(Hz) of white noise
+* A resistor's open-circuit voltage drives a source in series with each supply, so the resistor
+* carries no current and the supply's DC is untouched. 24.13 kOhm held at 27 C gives
+* 4kTR = (20 nV)^2 a hertz at every bench temperature. A value that follows the bench
+* temperature through an expression makes ngspice treat the resistor as noiseless.
 vsupply supply 0 {vdd}
-rsupply supply vdda 0.5
-cdda vdda 0 100p
+esupply_noise supply_noisy supply analog_noise 0 1
+ranalog_noise analog_noise 0 24.13k temp=27
+rsupply supply_noisy vdda 5
 vground vssa 0 0
+vdigital digital 0 {vdd}
+edigital_noise digital_noisy digital digital_noise 0 1
+rdigital_noise digital_noise 0 24.13k temp=27
+rdigital digital_noisy vddd 5
+rdigital_ground vssd vssa 1
 
 * references through the channel's source impedances
 vreference reference_source 0 0.6
@@ -16,8 +26,9 @@ cthreshold vth 0 1p
 vpump_ref pump_ref_source 0 1.3
 rpump_ref pump_ref_source vp_in 10k
 cpump_ref vp_in 0 1p
-vpump pump_source 0 0
-rpump pump_source pump 1k
+* the sequencer's output stage holding `pump` low, an inverter of kit size on vddd
+xdriver_p pump vddd vddd vddd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xdriver_n pump vddd vssd vssd sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0
 vreset reset_source 0 0
 rreset reset_source rst 1k
 
@@ -36,10 +47,10 @@ cbump in 0 250f
 xpump pump vp in vdda vssa pump
 itest 0 in dc 0 ac 1
 
-* comparator with one gate on its output
+* comparator with one gate of the logic on its output
 xcmp out vth cmp_out ib_cmp vdda vssa comparator
-xgate_p gate_out cmp_out vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-xgate_n gate_out cmp_out vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0
+xgate_p gate_out cmp_out vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xgate_n gate_out cmp_out vssd vssd sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0
 
 * estimated wiring of the blocks not drawn
 cvp_wire vp vssa 20f

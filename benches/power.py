@@ -9,13 +9,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tulpix import bench  # noqa: E402
-from tulpix.measure import window  # noqa: E402
+from tulpix.measure import driver_power, window  # noqa: E402
 from tulpix.sensor import Pulses  # noqa: E402
 
 NS = 1e-9
 TRACKS = {"rst": [(0.0, 1), (50 * NS, 0)], "rst_n": [(0.0, 0), (20 * NS, 1)],
           "enable": [(100 * NS, 1)], "frame_end": [(0.0, 0)]}
-AVERAGE = (1000 * NS, 3000 * NS)
+# 50 clock cycles after the references and the bias have settled
+AVERAGE = (1000 * NS, 1500 * NS)
 
 
 def mean_current(waves, name):
@@ -25,16 +26,20 @@ def mean_current(waves, name):
 
 def measure():
     # the bias reference is fed from the analog supply, so vdda_source carries it too
-    probes = dict(bench.PROBES, analog="i(vdda_source)", logic="i(vddd_source)")
+    probes = dict(bench.PROBES, analog="i(vdda_source)", logic="i(vddd_source)",
+                  clock="i(vclk_source)")
     waves, cpu = bench.run("power", TRACKS, Pulses(), AVERAGE[1], probes=probes,
                            top=bench.LOGIC_CHANNEL)
     vdd = float(bench.environment("VDD"))
     analog = -mean_current(waves, "analog") * vdd
     logic = -mean_current(waves, "logic") * vdd
+    # the pixel's clock load, C V^2 f, as the column's clock driver would draw it
+    clock = driver_power(waves["time"], waves["clock"], vdd, *AVERAGE)
     return {
-        "power_uw": (analog + logic) * 1e6,
+        "power_uw": (analog + logic + clock) * 1e6,
         "analog_power_uw": analog * 1e6,
         "logic_power_uw": logic * 1e6,
+        "clock_power_uw": clock * 1e6,
         "cpu_s": cpu,
     }
 

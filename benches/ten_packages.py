@@ -6,42 +6,36 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tulpix import bench, protocol  # noqa: E402
-from tulpix.measure import MeasurementError, logged_value  # noqa: E402
+from tulpix import bench, injector, protocol  # noqa: E402
+from tulpix.measure import counted_charge, error_pct  # noqa: E402
 
 PACKAGES = 10
 
 
-def reference_package():
-    """The corner's package with mismatch off, from the calibration on the analog level."""
-    # the header of a mismatch sample sets MC_MM_SWITCH=1, and the models read it only when
-    # they are expanded, so the parameter set after the header switches mismatch off here
-    name = "ten_packages_reference"
-    calibration = protocol.CALIBRATION
-    pulses = calibration.pulses()
-    waves, cpu = bench.run_block(name, calibration.block_tracks(), pulses, calibration.end,
-                                 parameters=["MC_MM_SWITCH=0"],
-                                 lines=[".csparam mismatch_switch = {MC_MM_SWITCH}"],
-                                 control=['echo "MC_MM_SWITCH = $&mismatch_switch"'])
-    switch = logged_value(bench.log(name), "MC_MM_SWITCH")
-    if switch != 0:
-        raise MeasurementError(f"the reference deck ran with MC_MM_SWITCH = {switch:g}")
-    _, package, _ = calibration.measure(waves, pulses)
-    return package, cpu
-
-
 def measure():
-    reference, cpu_reference = reference_package()
-    pulses, read = protocol.count_pulses(reference, PACKAGES)
+    chip, cpu_chip = injector.chip_reference("ten_packages_chip")
+    pixel, cpu_pixel = injector.run("ten_packages_pixel")
+    pulses, read = protocol.count_pulses(chip.package, PACKAGES)
     waves, cpu = bench.run("ten_packages", protocol.count_tracks(), pulses, read + 10e-9)
-    error, pumps, injected, residual = protocol.count_error(waves, pulses, reference, read)
+    error, pumps, injected, residual = protocol.count_error(waves, pulses, chip.package, read)
+
+    # the chip's own package and gain, then this pixel's through its injector
+    chip_counted = counted_charge(pumps, chip.package, chip.gain, residual)
+    gain, package = pixel.calibrated(chip.injector_charge)
+    pixel_counted = counted_charge(pumps, package, gain, residual)
     return {
         "count_error_packages": abs(error),
         "pumps": pumps,
-        "injected_packages": injected / reference,
-        "reference_package_fc": reference * 1e15,
+        "injected_packages": injected / chip.package,
+        "reference_package_fc": chip.package * 1e15,
         "residual_v": residual,
-        "cpu_s": cpu_reference + cpu,
+        "chip_charge_error_pct": abs(error_pct(chip_counted, injected)),
+        "pixel_charge_error_pct": abs(error_pct(pixel_counted, injected)),
+        "signed_chip_charge_error_pct": error_pct(chip_counted, injected),
+        "signed_pixel_charge_error_pct": error_pct(pixel_counted, injected),
+        "own_package_fc": pixel.package * 1e15,
+        "calibrated_package_fc": package * 1e15,
+        "cpu_s": cpu_chip + cpu_pixel + cpu,
     }
 
 

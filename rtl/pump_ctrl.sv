@@ -6,6 +6,8 @@
 // pre-pump comparator level out of the first stage. `enable` only gates the start of a pump,
 // so a pump that has begun always completes. `pump_chain` marks a pump that starts in the
 // first cycle allowed, so the comparator was still high right after the previous pump.
+// The pump flop and the sequence take the clock through a clock gate only while the first
+// stage holds a high comparator or a pump and its idle cycles are in progress.
 
 `timescale 1ns / 1ps
 
@@ -23,10 +25,19 @@ module pump_ctrl (
     logic [1:0] count;
     logic       idle;
     logic       start;
+    logic       busy;
+    logic       pump_clk;
 
     // after a pump the count runs 2, 1, 0, and count 1 is the first idle cycle
     assign idle  = !pump && !count[1];
     assign start = sample && idle && enable;
+
+    // clock gate of the sequence
+    // The first stage keeps the free clock, because its input is the asynchronous
+    // comparator, and a clock gate's latch must only see a synchronised enable. Its output
+    // changes on the falling edge, half a period before the gate's latch closes.
+    assign busy = sample || pump || (count != 2'd0);
+    sky130_fd_sc_hd__dlclkp_1 pump_gate (.CLK(clk), .GATE(busy), .GCLK(pump_clk));
 
     // first synchroniser stage, half a period ahead of the pump flop
     always_ff @(negedge clk or negedge rst_n) begin
@@ -35,7 +46,7 @@ module pump_ctrl (
     end
 
     // pump flop and sequence
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge pump_clk or negedge rst_n) begin
         if (!rst_n) begin
             pump        <= 1'b0;
             count       <= 2'd0;

@@ -1,5 +1,5 @@
 * Tulpix analog level: the five leaves and their wire loads
-.subckt tulpix_analog in out vref vth vp_in iref rst comp pump vdda vssa vssd
+.subckt tulpix_analog in out vref vth vp_in iref rst test comp pump vdda vssa vssd
 
 * analog leaves
 xcsa in out vref rst ib_csa vdda vssa csa
@@ -7,6 +7,7 @@ xcomparator out vth comp ib_cmp vdda vssa comparator
 xpump pump vp in vdda vssa pump
 xrefbuf vp_in vp ib_buf vdda vssa refbuf
 xbias iref ib_csa ib_cmp ib_buf vdda vssa bias
+xinjector test in injector
 
 * estimated wiring of the blocks not drawn yet
 xwires vp ib_csa ib_cmp ib_buf vssa tulpix_wires

@@ -1,9 +1,9 @@
 * Tulpix channel: analog level, pump sequencer, clock wire, counter and count latch
-.subckt tulpix_channel in out vref vth vp_in iref rst clk rst_n enable frame_end comp pump
+.subckt tulpix_channel in out vref vth vp_in iref rst test clk rst_n enable frame_end comp pump
 + pump_strobe pump_chain count_0 count_1 count_2 count_3 count_4 count_5 count_6 count_7
 + count_8 count_9 count_10 count_11 overflow overrange vdda vssa vddd vssd
 
-xanalog in out vref vth vp_in iref rst comp pump vdda vssa vssd tulpix_analog
+xanalog in out vref vth vp_in iref rst test comp pump vdda vssa vssd tulpix_analog
 
 * pump sequencer, sky130_fd_sc_hd cells
 xsequencer clk rst_n enable comp pump pump_strobe pump_chain vddd vssd pump_ctrl

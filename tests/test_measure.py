@@ -679,3 +679,130 @@ def test_csa_range_fails_without_its_data(tmp_path):
     script, _, _ = csa_tb_ramps(0.44, 1.1)
     with pytest.raises(MeasurementError):
         script.measure(tmp_path)
+
+
+# power
+
+def test_driver_power_counts_the_charge_that_leaves_the_source():
+    from tulpix.measure import driver_power
+
+    # 10 fF charged to 1.8 V and back in every 10 ns period: C V^2 f = 3.24 uW
+    time = np.linspace(0.0, 1e-6, 100001)
+    phase = time % 1e-8
+    current = np.where(phase < 1e-10, -18e-15 / 1e-10, 0.0)
+    current += np.where((phase >= 5e-9) & (phase < 5.1e-9), 18e-15 / 1e-10, 0.0)
+    assert driver_power(time, current, 1.8, 0.0, 1e-6) == close(3.24e-6, rel=0.02)
+    assert driver_power(time, 2 * current, 1.8, 0.0, 1e-6) == close(6.48e-6, rel=0.02)
+    # a source that only takes charge back costs its driver nothing
+    assert driver_power(time, np.clip(current, 0.0, None), 1.8, 0.0, 1e-6) == 0.0
+
+
+def test_driver_power_needs_points_in_its_window():
+    from tulpix.measure import driver_power
+
+    time = np.linspace(0.0, 1e-6, 11)
+    with pytest.raises(MeasurementError):
+        driver_power(time, np.ones(11), 1.8, 2e-6, 3e-6)
+    with pytest.raises(MeasurementError):
+        driver_power(time, np.ones(5), 1.8, 0.0, 1e-6)
+
+
+def test_photons_go_through_a_table_and_test_currents_through_a_pwl(tmp_path):
+    pulses = Pulses()
+    pulses.add_current(100 * NS, 50 * NS, 0.2e-6)
+    pulses.poisson(200 * NS, 1200 * NS, 1e-7, seed=5)
+    photons = len(pulses.selected(True))
+    assert photons > 20 and len(pulses.selected(False)) == 1
+    path = tmp_path / "sensor.spice"
+    pulses.write(path, 1e-9)
+    lines = path.read_text().splitlines()
+    assert lines[1] == "isignal in 0 pwl("
+    points = [tuple(float(word) for word in line.split()[1:]) for line in lines[2:-3]]
+    assert len(points) == 5 and max(time for time, _ in points) < 200 * NS
+    assert lines[-2] == "aphotons [%id(in 0)] photon_table"
+    assert f'file="{tmp_path / "sensor.photons"}"' in lines[-1]
+    table = np.loadtxt(tmp_path / "sensor.photons")
+    assert len(table) == 4 * photons + 1
+    charge = float(np.sum((table[1:, 1] + table[:-1, 1]) * np.diff(table[:, 0])) / 2.0)
+    assert charge == close(photons * PHOTON_CHARGE, rel=1e-6)
+    assert charge == close(pulses.charge(190 * NS, 1300 * NS), rel=1e-6)
+
+
+# calibration through the injector
+
+def injector_case(package=20e-15, feedback=C_F, injector_charge=7.5e-15):
+    """Ideal CSA output of the injector calibration, each test line step a 1 ns charge.
+
+    Returns the waves and the bench's own test currents, without the injector's charges.
+    """
+    from tulpix import injector
+
+    calibration = injector.CALIBRATION
+    pulses = calibration.pulses()
+    steps = calibration.test_steps()
+    # the gain step, then the pump step; the line's return falls inside a reset
+    pulses.add(steps[0][0], 1 * NS, injector_charge)
+    pulses.add(steps[2][0], 1 * NS, injector.PUMP_STEPS * injector_charge)
+    pumps = [start + protocol.PUMP_DELAY for start in calibration.starts]
+    waves = csa_waves(pulses, pumps, package, feedback, stop=calibration.end,
+                      resets=calibration.resets())
+    return waves, calibration.pulses()
+
+
+def test_injector_calibration_recovers_gain_package_and_injector_charge():
+    from tulpix import injector
+
+    waves, pulses = injector_case(package=21e-15, feedback=110e-15, injector_charge=7.5e-15)
+    result = injector.CALIBRATION.measure(waves, pulses)
+    assert result.gain == close(110e-15, rel=3e-3)
+    assert result.package == close(21e-15, rel=3e-3)
+    assert result.injector_charge == close(7.5e-15, rel=3e-3)
+    assert result.package_ratio() == close(21.0 / 7.5, rel=3e-3)
+    assert result.exact_injector_charge() == close(7.5e-15, rel=3e-3)
+    gain, package = result.calibrated(7.5e-15)
+    assert gain == close(110e-15, rel=3e-3) and package == close(21e-15, rel=3e-3)
+
+
+def test_injector_calibration_error_follows_the_chip_charge_in_both_directions():
+    from tulpix import injector
+
+    waves, pulses = injector_case(injector_charge=7.5e-15)
+    result = injector.CALIBRATION.measure(waves, pulses)
+    assert injector.calibration_error_pct(result, 7.5e-15 * 1.01) == close(1.0, abs=0.05)
+    assert injector.calibration_error_pct(result, 7.5e-15 * 0.98) == close(-2.0, abs=0.05)
+
+
+def test_injector_step_of_the_wrong_sign_is_refused():
+    from tulpix import injector
+
+    # the gain step turned round: the test line pushed the output down
+    waves, pulses = injector_case(injector_charge=7.5e-15)
+    turned = (waves["time"] > injector.GAIN_STEP_AT) & (waves["time"] < injector.FIRST_SLOT)
+    waves["out"][turned] -= 2 * 7.5e-15 / C_F
+    with pytest.raises(MeasurementError, match="test line"):
+        injector.CALIBRATION.measure(waves, pulses)
+
+
+def test_injector_pump_step_without_its_pump_is_refused():
+    from tulpix import injector
+
+    waves, pulses = injector_case()
+    late = waves["time"] > injector.CALIBRATION.injector_start
+    waves["pump"][late] = 0.0
+    with pytest.raises(MeasurementError, match="drew 0 pumps"):
+        injector.CALIBRATION.measure(waves, pulses)
+
+
+def test_injector_steps_fall_from_the_rest_level_and_rise_only_in_reset():
+    from tulpix import injector
+    from tulpix.bench import TEST_REST, test_line
+
+    calibration = injector.CALIBRATION
+    steps = calibration.test_steps()
+    assert steps[0][1] == close(TEST_REST - injector.GAIN_STEP)
+    assert steps[2][1] == close(TEST_REST - injector.PUMP_STEPS * injector.GAIN_STEP)
+    resets = calibration.resets()
+    assert any(start <= steps[1][0] <= end for (start, _), (end, _)
+               in zip(resets[0::2], resets[1::2]))
+    assert test_line().startswith(f"vtest_source test_s 0 {TEST_REST}")
+    assert "pwl(0 1.4 4.5500e-07 1.4000 4.5600e-07 1.0500" in test_line(steps)

@@ -21,13 +21,16 @@ SOLVER = ".options reltol=1e-4 klu"
 # analog tolerance at which its figures were taken.
 EVENT_TOLERANCE = "set xtrtol=7"
 
+# The injector's test line idles high, because a falling step injects the sensor's sign.
+TEST_REST = 1.4
+
 COUNTER = ROOT / "build/synth/frame_counter.vvp"
 LATCH = " ".join(COUNT_BITS + FLAGS)
 
 CHANNEL = [
     f".include {ROOT / 'spice/tulpix_channel.spice'}",
     f".include {ROOT / 'benches/pump_clock.spice'}",
-    "xchannel in out vref vth vp_in iref rst clk rst_n enable frame_end comp pump pump_strobe",
+    "xchannel in out vref vth vp_in iref rst test clk rst_n enable frame_end comp pump pump_strobe",
     f"+ pump_chain {LATCH} vdda vssa vddd vssd tulpix_channel",
     f'.model tulpix_frame_counter d_cosim simulation="ivlng" sim_args=["{COUNTER}"]',
 ]
@@ -36,7 +39,7 @@ CHANNEL = [
 # clock gates, which d_cosim does not draw.
 LOGIC_CHANNEL = [
     f".include {ROOT / 'benches/pump_clock.spice'}",
-    "xanalog in out vref vth vp_in iref rst comp pump vdda vssa vssd tulpix_analog",
+    "xanalog in out vref vth vp_in iref rst test comp pump vdda vssa vssd tulpix_analog",
     f"xlogic clk rst_n enable comp frame_end pump pump_strobe {LATCH} vddd vssd tulpix_logic",
     "xclock_wire clk vssd tulpix_clock_wire",
 ]
@@ -45,7 +48,7 @@ LOGIC_CHANNEL = [
 # `pump` comes from a bench track through a kit inverter, so the track is active low.
 # The comparator drives the D pin of a sampling flop, held in reset with its clock low.
 BLOCK = [
-    "xanalog in out vref vth vp_in iref rst comp pump vdda vssa vssd tulpix_analog",
+    "xanalog in out vref vth vp_in iref rst test comp pump vdda vssa vssd tulpix_analog",
     "xdriver pump_b vssd vssd vddd vddd pump sky130_fd_sc_hd__inv_1",
     "xsample vssd comp vssd vssd vssd vddd vddd sample sky130_fd_sc_hd__dfrtp_1",
 ]
@@ -74,12 +77,26 @@ def track(name, vdd, edges, resistance="1k"):
             f"r{name} {name}_s {name} {resistance}\n")
 
 
+def test_line(edges=()):
+    """The injector's test line from the bench: (time, volts) steps through 1 kOhm."""
+    if not edges:
+        return f"vtest_source test_s 0 {TEST_REST}\nrtest test_s test 1k\n"
+    level = TEST_REST
+    points = [f"0 {level}"]
+    for time, value in edges:
+        points.append(f"{time:.4e} {level:.4f}")
+        points.append(f"{time + 1e-9:.4e} {value:.4f}")
+        level = value
+    return f"vtest_source test_s 0 pwl({' '.join(points)})\nrtest test_s test 1k\n"
+
+
 def run(name, tracks, pulses, stop, probes=None, workdir=None, top=None, lines=(),
-        parameters=(), control=()):
+        parameters=(), control=(), test=()):
     """Simulate the channel (or another top level) with its bench tracks and sensor current.
 
     `parameters` follow the header as .param lines, `lines` are added to the circuit and
-    `control` after the transient. Returns the waveforms and the CPU seconds of the run.
+    `control` after the transient, `test` steps the injector's test line. Returns the
+    waveforms and the CPU seconds of the run.
     """
     probes = probes or PROBES
     top = top or CHANNEL
@@ -105,6 +122,7 @@ def run(name, tracks, pulses, stop, probes=None, workdir=None, top=None, lines=(
         f".include {ROOT / 'benches/channel_supplies.spice'}",
         *top,
         "".join(track(signal, vdd, edges) for signal, edges in tracks.items()),
+        test_line(test),
         f".include {sensor}",
         *lines,
         SOLVER,

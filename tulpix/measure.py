@@ -39,6 +39,20 @@ def window(time, values, start, stop):
     return time[inside], values[inside]
 
 
+def driver_power(time, current, supply, start, stop):
+    """Mean power that a CMOS driver of a source's swing would draw from its supply.
+
+    The driver's supply gives every charge that leaves the source's positive terminal, and
+    the charge that comes back goes to ground. ngspice gives a source's current flowing into
+    its positive terminal, so the charge that leaves is the negative part.
+    """
+    if len(time) != len(current):
+        raise MeasurementError("a source's time and current differ in length")
+    inside_time, inside_current = window(time, current, start, stop)
+    leaving = np.clip(-inside_current, 0.0, None)
+    return float(supply * np.trapezoid(leaving, inside_time) / (inside_time[-1] - inside_time[0]))
+
+
 def line_fit(time, values, start, stop):
     """Slope and intercept of a straight line through a window."""
     inside_time, inside_values = window(time, values, start, stop)

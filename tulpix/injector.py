@@ -1,0 +1,151 @@
+"""Per-pixel calibration through the test-charge injector, on the analog level.
+
+The chip knows one injector charge, Q_inj, taken once against a known charge. Each pixel then
+measures its residual gain and its package in units of Q_inj: a step of the test line gives
+Q_inj / G, and a step twice as large draws one pump, so the package is
+Q_inj (2 - step_pump / step_gain). The bench's own test currents give the true gain and
+package of the same pixel, against which the calibration is judged.
+"""
+
+from dataclasses import dataclass
+
+from . import bench, protocol
+from .bench import TEST_REST
+from .measure import (MeasurementError, check_linear, count_edges, error_pct, logged_value,
+                      logic_threshold, package, residual_gain, step)
+from .sensor import Pulses
+
+NS = 1e-9
+
+# falling test line steps in volts: about 7 fC, and twice that to draw one pump
+GAIN_STEP = 0.35
+PUMP_STEPS = 2
+
+# the gain slot of the channel calibration, then the injector's step on its settled output
+GAIN_STEP_AT = 455 * NS
+GAIN_STEP_AFTER = (550 * NS, 598 * NS)
+
+# package slots from 600 ns: the bench's test current first, then the injector
+FIRST_SLOT = 600 * NS
+
+
+@dataclass
+class Result:
+    gain: float
+    package: float
+    injector_charge: float
+    step_gain: float
+    step_pump: float
+
+    def package_ratio(self):
+        """The package in units of the injector charge, which the pixel measures."""
+        return PUMP_STEPS - self.step_pump / self.step_gain
+
+    def exact_injector_charge(self):
+        """The chip's injector charge for which this pixel's reported package is exact.
+
+        The pixel reports Q_inj times its package ratio, so the spread of this charge over
+        the pixels is the spread of their calibrated packages.
+        """
+        return self.package / self.package_ratio()
+
+    def calibrated(self, injector_charge):
+        """Gain and package that the pixel reports with the chip's injector charge."""
+        return injector_charge / self.step_gain, injector_charge * self.package_ratio()
+
+
+class Calibration:
+    """Gain test, injector steps and one package injection of each kind, on the analog level."""
+
+    def __init__(self):
+        self.current_start = FIRST_SLOT + protocol.PACKAGE_LEAD
+        self.injector_slot = FIRST_SLOT + protocol.PACKAGE_SLOT
+        self.injector_start = self.injector_slot + protocol.PACKAGE_LEAD
+        self.end = self.injector_slot + protocol.PACKAGE_SLOT
+        self.starts = [self.current_start, self.injector_start]
+
+    def resets(self):
+        edges = [(0.0, 1), (protocol.RESET, 0)]
+        for slot in (FIRST_SLOT, self.injector_slot):
+            edges += [(slot, 1), (slot + protocol.RESET, 0)]
+        return edges
+
+    def block_tracks(self):
+        return {"rst": self.resets(),
+                "pump_b": protocol.pump_track([start + protocol.PUMP_DELAY
+                                               for start in self.starts])}
+
+    def test_steps(self):
+        """Test line edges in volts; the line rises back only while the CSA is in reset."""
+        return [(GAIN_STEP_AT, TEST_REST - GAIN_STEP), (FIRST_SLOT + 10 * NS, TEST_REST),
+                (self.injector_start, TEST_REST - PUMP_STEPS * GAIN_STEP)]
+
+    def pulses(self):
+        pulses = Pulses()
+        pulses.add_current(protocol.GAIN_TEST[0], protocol.GAIN_TEST[1], protocol.TEST_CURRENT)
+        pulses.add_current(self.current_start, protocol.PACKAGE_LENGTH, protocol.TEST_CURRENT)
+        return pulses
+
+    def injection(self, waves, start, at):
+        """Settled output step of the injection at `start`, which must draw one pump."""
+        time, out = waves["time"], waves["out"]
+        before = (start + protocol.PACKAGE_BEFORE[0], start + protocol.PACKAGE_BEFORE[1])
+        after = (start + protocol.PACKAGE_AFTER[0], start + protocol.PACKAGE_AFTER[1])
+        check_linear(time, out, before[0], after[1])
+        pumps = count_edges(time, waves["pump"], logic_threshold(waves["pump"]), before[1],
+                            after[1])
+        if pumps != 1:
+            raise MeasurementError(f"the injection at {start / NS:.0f} ns drew {pumps} pumps")
+        return step(time, out, before, after, at), before
+
+    def measure(self, waves, pulses):
+        time, out = waves["time"], waves["out"]
+        check_linear(time, out, protocol.GAIN_BEFORE[0], GAIN_STEP_AFTER[1])
+        pump = logic_threshold(waves["pump"])
+        if count_edges(time, waves["pump"], pump, 0.0, GAIN_STEP_AFTER[1]):
+            raise MeasurementError("a pump fired while pumping was held off")
+
+        test_charge = pulses.charge(protocol.GAIN_BEFORE[1], protocol.GAIN_AFTER[0])
+        gain = residual_gain(test_charge, step(time, out, protocol.GAIN_BEFORE,
+                                               protocol.GAIN_AFTER, protocol.GAIN_AT))
+        step_gain = step(time, out, protocol.GAIN_AFTER, GAIN_STEP_AFTER, GAIN_STEP_AT)
+        if step_gain <= 0:
+            raise MeasurementError(f"the test line's step moved the output by {step_gain:g} V")
+
+        current_step, before = self.injection(
+            waves, self.current_start, self.current_start + protocol.PACKAGE_LENGTH / 2)
+        injected = pulses.charge(before[1], self.current_start + protocol.PACKAGE_AFTER[0])
+        step_pump, _ = self.injection(waves, self.injector_start, self.injector_start)
+        return Result(gain=gain, package=package(gain, injected, current_step),
+                      injector_charge=gain * step_gain, step_gain=step_gain,
+                      step_pump=step_pump)
+
+
+def calibration_error_pct(pixel, chip_injector_charge):
+    """Error of the package that a pixel reports with the chip's injector charge, in percent."""
+    _, reported = pixel.calibrated(chip_injector_charge)
+    return error_pct(reported, pixel.package)
+
+
+CALIBRATION = Calibration()
+
+
+def run(name, **options):
+    """The calibration on the analog level; returns its Result and the CPU seconds."""
+    pulses = CALIBRATION.pulses()
+    waves, cpu = bench.run_block(name, CALIBRATION.block_tracks(), pulses, CALIBRATION.end,
+                                 test=CALIBRATION.test_steps(), **options)
+    return CALIBRATION.measure(waves, pulses), cpu
+
+
+def chip_reference(name):
+    """The corner's mismatch-free pixel, whose injector charge and package the chip uses."""
+    # the header of a mismatch sample sets MC_MM_SWITCH=1, and the models read it only when
+    # they are expanded, so the parameter set after the header switches mismatch off here
+    result, cpu = run(name, parameters=["MC_MM_SWITCH=0"],
+                      lines=[".csparam mismatch_switch = {MC_MM_SWITCH}"],
+                      control=['echo "MC_MM_SWITCH = $&mismatch_switch"'])
+    switch = logged_value(bench.log(name), "MC_MM_SWITCH")
+    if switch != 0:
+        raise MeasurementError(f"the reference deck ran with MC_MM_SWITCH = {switch:g}")
+    return result, cpu
