@@ -42,6 +42,10 @@ rdc in feedback 10g
 
 * sensor and bump capacitance, pump idle on the input
 csensor in 0 450f
+* test-charge injector, its line idle at 1.4 V through 1 kOhm
+vtest test_source 0 1.4
+rtest test_source test 1k
+xinjector in test sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1 m=1
 xpump pump vp in vdda vssa pump
 
 * output load: wire, comparator, one gate on the comparator output
@@ -58,6 +62,7 @@ ibias_cmp_cell ibias_cmp_cell vssa 2u
 rbias_cmp_cell ibias_cmp_cell vssa 100meg
 rdc_cell in_cell cell_out 10g
 csensor_cell in_cell 0 450f
+xinjector_cell in_cell test sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1 m=1
 xpump_cell pump vp in_cell vdda vssa pump
 cwire_cell cell_out 0 15f
 xcmp_cell cell_out vth cmp_out_cell ibias_cmp_cell vdda vssa comparator

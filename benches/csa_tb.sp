@@ -23,6 +23,10 @@ isensor in sensor_return pwl(0 0 200n 0 201n 0.2u 300n 0.2u 301n 0 1000n 0 1001n
 rsensor in sensor_return 100meg
 vsensor_return sensor_return 0 0.6
 csensor in 0 450f
+* test-charge injector, its line idle at 1.4 V through 1 kOhm
+vtest test_source 0 1.4
+rtest test_source test 1k
+xinjector in test sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1 m=1
 
 * package stand-in: 20 fC into the input in 5 ns (output down 200 mV), then a 0.1 uA ramp from 0.8 V to the bottom
 ipackage sensor_return in pwl(0 0 600n 0 600.5n 4u 605n 4u 605.5n 0 1200n 0 1201n 0.1u 1800n 0.1u 1801n 0)
@@ -49,7 +53,9 @@ rreset_long reset_long_source rst_long 1k
 icharge_short in_short sensor_return pwl(0 0 150n 0 151n 0.2u 325n 0.2u 326n 0)
 icharge_long in_long sensor_return pwl(0 0 150n 0 151n 0.2u 325n 0.2u 326n 0)
 csensor_short in_short 0 450f
+xinjector_short in_short test sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1 m=1
 csensor_long in_long 0 450f
+xinjector_long in_long test sky130_fd_pr__cap_mim_m3_1 W=3.2 L=3.2 MF=1 m=1
 ibias_short ibias_short vssa 2u
 ibias_long ibias_long vssa 2u
 xcsa_short in_short out_short vref rst_short ibias_short vdda_reset vssa csa

@@ -43,6 +43,10 @@ xrefbuf vp_in vp ib_buf vdda vssa refbuf
 xcsa in out vref rst ib_csa vdda vssa csa
 rfeedback in out 1g
 csensor in 0 200f
+* test-charge injector, its line idle at 1.4 V through 1 kOhm
+vtest test_source 0 1.4
+rtest test_source test 1k
+xinjector test in injector
 cbump in 0 250f
 xpump pump vp in vdda vssa pump
 itest 0 in dc 0 ac 1

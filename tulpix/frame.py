@@ -3,7 +3,6 @@
 from concurrent.futures import ThreadPoolExecutor
 
 from . import bench, model, protocol
-from .measure import count_edges, logic_threshold
 
 
 def measure(pulses):
@@ -23,8 +22,6 @@ def measure(pulses):
     strobes = protocol.frame_strobes(waves)
     pumps, overflow, overrange = protocol.frame_latch(waves, vdd, strobes)
     error, counted, injected = protocol.frame_error(waves, pulses, gain, package, pumps)
-    held = count_edges(waves["time"], waves["pump_strobe"], logic_threshold(waves["pump_strobe"]),
-                       protocol.CALIBRATION.end, protocol.BASELINE)
     modelled, latched = model.frame(parameters, pulses, bench.environment("DIR"))
 
     return {
@@ -37,7 +34,6 @@ def measure(pulses):
         "overrange": overrange,
         "model_pumps": latched["count"],
         "model_overrange": latched["overrange"],
-        "pumps_before_baseline": held,
         "counted_fc": counted * 1e15,
         "model_counted_fc": modelled * 1e15,
         "injected_fc": injected * 1e15,
