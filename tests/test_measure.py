@@ -806,3 +806,30 @@ def test_injector_steps_fall_from_the_rest_level_and_rise_only_in_reset():
                in zip(resets[0::2], resets[1::2]))
     assert test_line().startswith(f"vtest_source test_s 0 {TEST_REST}")
     assert "pwl(0 1.4 4.5500e-07 1.4000 4.5600e-07 1.0500" in test_line(steps)
+
+
+def test_pulses_after_keep_the_later_pulses_and_their_kind():
+    pulses = protocol.CALIBRATION.pulses()
+    pulses.poisson(protocol.FRAME_RESET, protocol.FRAME_RESET + 500 * NS, 1e-7, seed=9)
+    later = pulses.after(protocol.CALIBRATION.end)
+    assert len(later.starts) == len(pulses.starts) - 2
+    assert all(later.photons) and min(later.starts) >= protocol.FRAME_RESET
+    window = (protocol.FRAME_RESET, protocol.FRAME_RESET + 600 * NS)
+    assert later.charge(*window) == close(pulses.charge(*window), rel=1e-12)
+    assert pulses.after(protocol.FRAME_END).starts == []
+
+
+def test_channel_frame_holds_the_reset_until_the_frame_reset_releases():
+    tracks = protocol.channel_frame_tracks()
+    assert tracks["rst"] == [(0.0, 1), (protocol.FRAME_RESET + protocol.RESET, 0)]
+    assert tracks["enable"] == [(protocol.BASELINE, 1),
+                                (protocol.FRAME_END - protocol.END_GUARD, 0)]
+    assert tracks["frame_end"] == protocol.frame_tracks()["frame_end"]
+
+
+def test_a_late_clock_keeps_the_phase_of_its_rising_edges():
+    from tulpix.bench import clock
+
+    assert "pulse(0 {vdd} 4.9000e-09 0.2n" in clock()
+    assert "pulse(0 {vdd} 8.3490e-07 0.2n" in clock(830e-9)
+    assert "pulse(0 {vdd} 8.4490e-07 0.2n" in clock(protocol.CLOCK_START)

@@ -1,5 +1,6 @@
 """Transient runs of the Tulpix channel and of its analog level for the command benches."""
 
+import math
 import os
 import subprocess
 import sys
@@ -29,7 +30,6 @@ LATCH = " ".join(COUNT_BITS + FLAGS)
 
 CHANNEL = [
     f".include {ROOT / 'spice/tulpix_channel.spice'}",
-    f".include {ROOT / 'benches/pump_clock.spice'}",
     "xchannel in out vref vth vp_in iref rst test clk rst_n enable frame_end comp pump pump_strobe",
     f"+ pump_chain {LATCH} vdda vssa vddd vssd tulpix_channel",
     f'.model tulpix_frame_counter d_cosim simulation="ivlng" sim_args=["{COUNTER}"]',
@@ -38,7 +38,6 @@ CHANNEL = [
 # The channel with every logic cell in transistors, for the supply current of the counter's
 # clock gates, which d_cosim does not draw.
 LOGIC_CHANNEL = [
-    f".include {ROOT / 'benches/pump_clock.spice'}",
     "xanalog in out vref vth vp_in iref rst test comp pump vdda vssa vssd tulpix_analog",
     f"xlogic clk rst_n enable comp frame_end pump pump_strobe {LATCH} vddd vssd tulpix_logic",
     "xclock_wire clk vssd tulpix_clock_wire",
@@ -90,13 +89,24 @@ def test_line(edges=()):
     return f"vtest_source test_s 0 pwl({' '.join(points)})\nrtest test_s test 1k\n"
 
 
+def clock(start=0.0):
+    """The 100 MHz pump clock through 50 Ohm, its rising edges at 5 ns + k 10 ns.
+
+    A clock that starts later keeps that phase, so the model's clock stays aligned with it.
+    """
+    first = 4.9e-9 + 10e-9 * math.floor(start / 10e-9 + 1e-6)
+    return (f"vclk_source clk_s 0 pulse(0 {{vdd}} {first:.4e} 0.2n 0.2n 4.8n 10n)\n"
+            "rclk clk_s clk 50\n")
+
+
 def run(name, tracks, pulses, stop, probes=None, workdir=None, top=None, lines=(),
-        parameters=(), control=(), test=()):
+        parameters=(), control=(), test=(), clock_start=0.0):
     """Simulate the channel (or another top level) with its bench tracks and sensor current.
 
     `parameters` follow the header as .param lines, `lines` are added to the circuit and
-    `control` after the transient, `test` steps the injector's test line. Returns the
-    waveforms and the CPU seconds of the run.
+    `control` after the transient, `test` steps the injector's test line, and a clocked top
+    level gets its clock from `clock_start`. Returns the waveforms and the CPU seconds of
+    the run.
     """
     probes = probes or PROBES
     top = top or CHANNEL
@@ -121,6 +131,7 @@ def run(name, tracks, pulses, stop, probes=None, workdir=None, top=None, lines=(
         f".include {ROOT / 'spice/tulpix_wires.spice'}",
         f".include {ROOT / 'benches/channel_supplies.spice'}",
         *top,
+        clock(clock_start) if top is CHANNEL or top is LOGIC_CHANNEL else "",
         "".join(track(signal, vdd, edges) for signal, edges in tracks.items()),
         test_line(test),
         f".include {sensor}",

@@ -10,15 +10,18 @@ def measure(pulses):
     probes = dict(bench.PROBES)
     probes.update({name: f"v({name})" for name in protocol.COUNT_BITS + protocol.FLAGS})
 
-    # the transistor frame and the model's block run side by side
+    # the transistor frame and the block run side by side
+    # The block run calibrates the same analog level at the same corner, with `pump` from
+    # the bench, and gives the model its parameters, so the channel deck holds the frame alone.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        channel = pool.submit(bench.run, "frame", protocol.frame_tracks(), pulses,
-                              protocol.LATCH_READ[1], probes=probes)
+        channel = pool.submit(bench.run, "frame", protocol.channel_frame_tracks(),
+                              pulses.after(protocol.CALIBRATION.end), protocol.LATCH_READ[1],
+                              probes=probes, clock_start=protocol.CLOCK_START)
         block = pool.submit(model.run_block)
         waves, cpu = channel.result()
         parameters, cpu_block = block.result()
 
-    gain, package, _ = protocol.CALIBRATION.measure(waves, pulses)
+    gain, package = parameters["gain"] * 1e-15, parameters["package"] * 1e-15
     strobes = protocol.frame_strobes(waves)
     pumps, overflow, overrange = protocol.frame_latch(waves, vdd, strobes)
     error, counted, injected = protocol.frame_error(waves, pulses, gain, package, pumps)

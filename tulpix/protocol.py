@@ -135,6 +135,22 @@ def frame_tracks():
     return tracks
 
 
+def channel_frame_tracks():
+    """Tracks of a channel deck that holds the frame alone.
+
+    The calibration runs on the analog level beside it, so the channel sits in reset with its
+    clock stopped until the frame reset, and the transient crosses that time in a few steps.
+    """
+    tracks = frame_tracks()
+    tracks["rst"] = [(0.0, 1), (FRAME_RESET + RESET, 0)]
+    tracks["enable"] = [(BASELINE, 1), (FRAME_END - END_GUARD, 0)]
+    return tracks
+
+
+# the clock of a channel frame starts with the frame reset, a few cycles before its release
+CLOCK_START = FRAME_RESET
+
+
 def frame_pulses(mean_current, seed):
     pulses = CALIBRATION.pulses()
     pulses.poisson(FRAME_RESET, FRAME_END + 10 * NS, mean_current, seed)

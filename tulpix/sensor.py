@@ -45,6 +45,14 @@ class Pulses:
             self.add(time, PULSE_WIDTH - EDGE, PHOTON_CHARGE, photon=True)
             time += generator.exponential(1.0 / rate)
 
+    def after(self, time):
+        """A copy that holds only the pulses starting at `time` or later."""
+        chosen = Pulses()
+        for index, start in enumerate(self.starts):
+            if start >= time:
+                chosen.add(start, self.lengths[index], self.charges[index], self.photons[index])
+        return chosen
+
     def selected(self, photons):
         """Indices of the photons (True), of the test currents (False) or of all (None)."""
         return [index for index, photon in enumerate(self.photons)
