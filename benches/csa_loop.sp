@@ -33,7 +33,7 @@ xcl feedback vssa sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1
 xreset feedback rst in vssa sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 xdummy in rst_b in vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xreset_load feedback rst reset_load vssa sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-xreset_cap vdda reset_load vdda vdda sky130_fd_pr__pfet_01v8_lvt L=9 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.032 nrs=0.032 sa=0 sb=0 sd=0
+xreset_cap vssa reset_load vssa vssa sky130_fd_pr__pfet_01v8 L=2.25 W=36 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74 nrd=0.0081 nrs=0.0081 sa=0 sb=0 sd=0
 xinv_p rst_b rst vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
 xinv_n rst_b rst vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 

@@ -102,6 +102,30 @@ proc mim {name x y w} {
     place $name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w] [expr {$x + 0.73}] $y
 }
 
+# Substrate ring with its centre lines on x1, x2, y1 and y2, drawn as four taps
+proc ring {name x1 y1 x2 y2} {
+    set y [expr {($y1 + $y2) / 2.0}]
+    tap ${name}_left p $x1 $y [expr {$y2 - $y1}]
+    tap ${name}_right p $x2 $y [expr {$y2 - $y1}]
+    foreach y [list $y1 $y2] {
+        rect psd [expr {$x1 - 0.205}] [expr {$y - 0.205}] [expr {$x2 + 0.205}] [expr {$y + 0.205}]
+        rect li [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
+        rect psc $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+        rect mcon $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+        rect m1 [expr {$x1 - 0.115}] [expr {$y - 0.115}] [expr {$x2 + 0.115}] [expr {$y + 0.115}]
+    }
+}
+
+# Metal1 bar over the upper (side 1) or lower (side -1) gate contacts of a PMOS, from the
+# outer edge of its first contact to x
+proc gate_bar {name side x} {
+    set first [expr {$side > 0 ? "g" : "b"}]
+    lassign $::pin($name.${first}0) start y
+    set edge [expr {$y + $side * 0.285}]
+    set inner [expr {$y - $side * 0.115}]
+    rect m1 [expr {$start - 0.145}] [expr {min($edge, $inner)}] $x [expr {max($edge, $inner)}]
+}
+
 drc off
 snap internal
 gds read build/layout/csa_ota.gds
@@ -111,20 +135,14 @@ load $top
 # Amplifier at the origin
 place ota csa_ota 0 0
 
-# Reference decoupling, XM7 as two devices left of the amplifier in one vdda well, with a
-# tall tap at each side
-fet XM7a pfet_01v8 -11.8 -21.6 18 18 1
-fet XM7b pfet_01v8 -11.8 -2.0 18 18 1
-tap ntap_left n -21.7 -11.8 37
-tap ntap_right n -1.9 -11.8 37
-rect nwell -22.1 -31.3 -1.5 7.8
-foreach y {-21.6 -2.0} {
-    rect m1 -21.815 [expr {$y - 0.15}] -20.83 [expr {$y + 0.15}]
-    rect m1 -2.77 [expr {$y - 0.15}] -1.785 [expr {$y + 0.15}]
-}
-
-# vref joins the facing gate contacts of the two halves in the gap between them
-rect m1 -11.945 -12.395 -11.655 -11.205
+# Reference decoupling, XM7 left of the amplifier the full height of the block, in a well
+# of its own on vssa with a tall tap at each side. Its gates are joined at both ends.
+fet XM7 pfet_01v8 -10.45 -1.95 56 3.3 4
+tap ntap_left n -18.32 -1.95 56
+tap ntap_right n -2.58 -1.95 56
+rect nwell -18.705 -30.25 -2.195 26.35
+gate_bar XM7 1 -1.32
+gate_bar XM7 -1 [expr {[lindex $pin(XM7.b3) 0] + 0.145}]
 
 # Capacitors
 # C_f above the input pair, the load to its right above out, each with a dummy of its own
@@ -150,22 +168,24 @@ fet XM4 nfet_01v8 5.6 23.0 0.42 0.15 1
 fet XM2 nfet_01v8 8.8 23.0 1 0.15 1
 fet XM1 nfet_01v8 10.3 23.0 2 0.15 1
 fet XM5 nfet_01v8 11.8 23.0 1 0.15 1
-tap ptap_switch p 13.1 23.0 1.5
 rect nwell 1.5 22.1 3.85 23.9
 
-# Reset load capacitor right of the capacitors, over the vdda track of the amplifier.
-# Its tap is strapped to a stripe, because a drop of its own would land too close to
-# those of the amplifier.
-tap ntap_load n 40.805 14.2 8
-fet XM6 pfet_01v8_lvt 46.2 14.2 9 9 1
-rect nwell 40.4 9.2 51.4 19.2
-rect m1 40.69 14.05 41.67 14.35
+# The three switches sit in a substrate ring on vssa, which takes the substrate current of
+# the logic and the other blocks before it reaches the input.
+ring switch_ring 7.2 21.15 13.1 24.85
+
+# Reset load right of the capacitors, in a well of its own on vssa with a tap at each side
+fet XM6 pfet_01v8 45.9 14.2 9 2.25 4
+tap ntap_load_left n 40.13 14.2 9
+tap ntap_load_right n 51.67 14.2 9
+rect nwell 39.745 9.4 52.055 19.0
+gate_bar XM6 1 [expr {[lindex $pin(XM6.g3) 0] + 0.145}]
 
 # Tracks
 # m_vdda and m_vref continue the amplifier's top tracks to the left, b1 and b2 lie under
 # the switch row and t1 to t3 over it.
 array set level {
-    m_vref 7.0 m_vdda 7.7
+    m_vssa -30.5 m_vref 7.0 m_vdda 7.7
     b2 20.4 b1 21.1
     t1 25.2 t2 25.9 t3 26.6
 }
@@ -173,21 +193,22 @@ array set level {
 # Gates of L = 0.15 um go up and their stripes down.
 net in {b2 {XM2.s0 XM2.s1 XM1.s0}} 9.6
 net out {b1 {XM1.s1 XM5.s0}} 14.45
-net reset_load {b2 {XM5.s1 XM6.g0}}
+net reset_load {b2 {XM5.s1 XM6.g1}}
 net rst {t1 {XM3.g0 XM4.g0 XM1.g0 XM5.g0}}
 net rst_b {b1 {XM3.s0 XM4.s1} t2 {XM2.g0}} 6.9
-net vdda {m_vdda {ntap_left.t XM7b.t0 XM7b.t1 ntap_right.t} b2 {ntap_inverter.s XM3.s1}} 0.0
-track $level(m_vdda) {XM6.s0 XM6.s1} {}
-net vssa {b2 {ptap_inverter.s XM4.s0} t3 {ptap_switch.t}} 5.02
+net vdda {m_vdda {} b2 {ntap_inverter.s XM3.s1}} 0.0
+net vssa {b2 {ptap_inverter.s XM4.s0} t3 {switch_ring_right.t ntap_load_left.t XM6.t0 XM6.t1
+    XM6.t2 XM6.t3 XM6.t4 ntap_load_right.t}} 5.02
 
-# The vdda track of XM7 joins the amplifier's
-rect m3 -1.9 7.53 -0.6 7.87
+# XM7 meets the amplifier's vssa track below it
+track $level(m_vssa) {ntap_left.s XM7.s0 XM7.s1 XM7.s2 XM7.s3 XM7.s4 ntap_right.s} 0.3
 
-# vref from the amplifier's inp track to the upper gate contact of XM7b
-via1 -3.5 7.32 h
-rect m2 -3.63 7.0 -3.37 7.32
-via2 -3.5 7.0
-rect m3 -3.71 6.83 -0.6 7.17
+# vref from the amplifier's inp track up the right side of XM7 to its gate bar
+set bar_y [expr {[lindex $pin(XM7.g0) 1] + 0.085}]
+via1 -1.5 $bar_y h
+rect m2 -1.63 7.0 -1.37 $bar_y
+via2 -1.5 7.0
+rect m3 -1.69 6.83 -0.6 7.17
 
 # in: the amplifier's inn track, up on metal4 to the top plate of C_f and on to the switches
 via3 11.3 6.3
@@ -207,7 +228,6 @@ via3 14.45 21.1
 rect m4 27.005 8.4 27.335 10.3
 rect m4 27.005 18.1 27.335 26.765
 via3 27.17 26.6
-rect m3 13.0 26.43 27.38 26.77
 
 # ibias leaves the amplifier's ibias track on metal4
 via3 90.6 6.3
@@ -216,7 +236,7 @@ rect m4 90.435 6.135 90.765 9.0
 # Ports
 port in m3 [expr {[lindex $span(in,b2) 0] + 0.02}] $level(b2)
 port out m3 [expr {[lindex $span(out,b1) 0] + 0.02}] $level(b1)
-port vref m3 -3.69 $level(m_vref)
+port vref m3 -1.67 $level(m_vref)
 port rst m3 [expr {[lindex $span(rst,t1) 0] + 0.02}] $level(t1)
 port ibias m4 90.6 8.8
 port vdda m3 [expr {[lindex $span(vdda,m_vdda) 0] + 0.02}] $level(m_vdda)

@@ -91,6 +91,20 @@ proc via3 {x y} {
     rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
 }
 
+# Substrate ring with its centre lines on x1, x2, y1 and y2, drawn as four taps
+proc ring {name x1 y1 x2 y2} {
+    set y [expr {($y1 + $y2) / 2.0}]
+    tap ${name}_left p $x1 $y [expr {$y2 - $y1}]
+    tap ${name}_right p $x2 $y [expr {$y2 - $y1}]
+    foreach y [list $y1 $y2] {
+        rect psd [expr {$x1 - 0.205}] [expr {$y - 0.205}] [expr {$x2 + 0.205}] [expr {$y + 0.205}]
+        rect li [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
+        rect psc $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+        rect mcon $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+        rect m1 [expr {$x1 - 0.115}] [expr {$y - 0.115}] [expr {$x2 + 0.115}] [expr {$y + 0.115}]
+    }
+}
+
 # A cap_mim_m3_1 unit with its capacitor centred at (x, y), drawn mirrored so that the
 # bottom-plate contact is on its left. The kit centres capacitor and contact together, so
 # the capacitor sits 0.73 um from the cell origin. A dummy has its top plate tied to the
@@ -126,12 +140,14 @@ via3 14.0 -2.0
 
 # Placement, left to right
 # Precharge and dump switches beside C_X, then the nmos and the pmos of the drivers of
-# pre_b, dump and dump_b across a well boundary, then the rest of the non-overlap generator
+# pre_b, dump and dump_b across a well boundary, then the rest of the non-overlap generator.
+# The dump switch and its dummy sit in a substrate ring on vssa, which takes the substrate
+# current of the logic and the other blocks before it reaches the CSA input.
 fet XM23 pfet_01v8 13.6 0 0.42 0.15 1
 tap ntap_switch n 14.57 0 1.5
-fet XM24 nfet_01v8 15.7 0 0.84 0.15 1
-fet XM25 nfet_01v8 17.15 0 0.42 0.15 1
-tap ptap_left p 18.4 0 1.5
+fet XM24 nfet_01v8 16.15 0 0.84 0.15 1
+fet XM25 nfet_01v8 17.6 0 0.42 0.15 1
+ring dump_ring 15.3 -1.3 18.5 1.3
 fet XM6 nfet_01v8 19.65 0 0.42 0.15 1
 fet XM3 nfet_01v8 21.1 0 0.42 0.15 1
 fet XM4 nfet_01v8 22.55 0 0.42 0.15 1
@@ -188,7 +204,7 @@ set span_down(vp) [track $down(vp) {XM23.s1} 14.6]
 net out {} {XM24.s1 XM25.s0 XM25.s1}
 net vdda {} {ntap_switch XM18.b0 ntap_left XM15.s1 XM5.s1 XM1.s0 XM12.s0 XM11.s1 XM7.s0 XM9.s0 XM19.s0
     XM21.s0 ntap_right}
-net vssa {} {ptap_left XM6.s0 XM3.s0 XM4.s1 XM14.s0 XM16.s1 XM17.b0 XM8.s1 XM10.s1 XM20.s1 XM22.s1
+net vssa {} {dump_ring_right XM6.s0 XM3.s0 XM4.s1 XM14.s0 XM16.s1 XM17.b0 XM8.s1 XM10.s1 XM20.s1 XM22.s1
     ptap_right}
 
 # The vssa track runs on into the bottom plate

@@ -52,19 +52,23 @@ C {lab_pin.sym} 320 590 0 1 {name=l28 lab=out}
 C {lab_pin.sym} 320 650 0 1 {name=l29 lab=reset_load}
 C {lab_pin.sym} 320 620 0 1 {name=l30 lab=vssa}
 T {connects the reset load only in reset} 260 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 620 0 0 {name=M6 L=9 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 620 0 0 {name=M6 L=2.25 W=36 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 620 0 0 {name=l31 lab=reset_load}
-C {lab_pin.sym} 520 590 0 1 {name=l32 lab=vdda}
-C {lab_pin.sym} 520 650 0 1 {name=l33 lab=vdda}
-C {lab_pin.sym} 520 620 0 1 {name=l34 lab=vdda}
-T {about 0.7 pF, 60 degrees in the reset loop} 460 680 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 590 0 1 {name=l32 lab=vssa}
+C {lab_pin.sym} 520 650 0 1 {name=l33 lab=vssa}
+C {lab_pin.sym} 520 620 0 1 {name=l34 lab=vssa}
+T {0.60 pF to 0.63 pF in accumulation at 0.6 V, 60 degrees in the reset loop.
+On vssa like the output load. Short fingers between well taps keep the well resistance low.} 460 680 0 0 0.2 0.2 {}
 T {reference decoupling} 240 760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 880 0 0 {name=M7 L=18 W=18 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 880 0 0 {name=M7 L=3.3 W=224 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 880 0 0 {name=l35 lab=vref}
-C {lab_pin.sym} 320 850 0 1 {name=l36 lab=vdda}
-C {lab_pin.sym} 320 910 0 1 {name=l37 lab=vdda}
-C {lab_pin.sym} 320 880 0 1 {name=l38 lab=vdda}
-T {about 5 pF, vref reaches the output six times over} 260 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 850 0 1 {name=l36 lab=vssa}
+C {lab_pin.sym} 320 910 0 1 {name=l37 lab=vssa}
+C {lab_pin.sym} 320 880 0 1 {name=l38 lab=vssa}
+T {5.5 pF to 5.7 pF in accumulation at 0.6 V, so vref rolls off below 3 MHz behind its 10 kOhm.
+Well and diffusions on vssa, the rail the amplifier holds the input against. On vdda it
+passed supply ripple to the output almost four times over. The kit varactor does not pass
+Magic's licon.16 check, which takes its gate for an uncontacted tap.} 260 940 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=in}
 C {opin.sym} -200 -160 0 0 {name=p2 lab=out}
 C {ipin.sym} -300 -120 0 0 {name=p3 lab=vref}

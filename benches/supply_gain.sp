@@ -1,0 +1,75 @@
+* supply_gain: gain from vdda, vddd and vssd to the CSA output, pump idle, CSA integrating
+
+.include $ROOT/spice/tulpix_analog.spice
+.include $ROOT/spice/tulpix_wires.spice
+
+* matrix supplies: 5 Ohm of grid, only the decoupling drawn in the pixel
+vdda_source vdda_s 0 dc {vdd} ac 0
+rdda vdda_s vdda 5
+vddd_source vddd_s 0 dc {vdd} ac 0
+rddd vddd_s vddd 5
+vssd_source vssd_s 0 dc 0 ac 0
+rssd vssd_s vssd 1
+vssa_source vssa 0 0
+
+* references through their bench impedances
+vref_source vref_s 0 0.6
+rvref vref_s vref 10k
+cvref vref 0 1p
+vth_source vth_s 0 0.7
+rvth vth_s vth 10k
+cvth vth 0 1p
+vp_source vp_s 0 1.3
+rvp vp_s vp_in 10k
+cvp vp_in 0 1p
+
+* bias reference current from the analog supply
+iref_source vdda iref 5u
+rref_source vdda iref 100meg
+cref iref 0 1p
+
+* reset open
+vreset reset_source 0 0
+rreset reset_source rst 1k
+
+* sensor and bump, no leakage
+csensor in 0 200f
+cbump in 0 250f
+
+* DC path for the operating point only, its pole near 150 Hz
+rfeedback in out 10g
+
+xanalog in out vref vth vp_in iref rst comp pump vdda vssa vssd tulpix_analog
+
+* The sequencer holds pump low from vddd and vssd, and the comparator drives the D pin of its
+* sampling flop, as in the channel.
+xdriver vddd vssd vssd vddd vddd pump sky130_fd_sc_hd__inv_1
+xsample vssd comp vssd vssd vssd vddd vddd sample sky130_fd_sc_hd__dfrtp_1
+
+.control
+set num_threads=1
+save out vdda vddd vssd
+
+op
+let out_level = v(out)
+echo "out_dc_v = $&out_level"
+
+* each supply in turn, the gain taken against the ripple at the pixel's own pin
+foreach supply vdda vddd vssd
+  alter @vdda_source[acmag] = 0
+  alter @vddd_source[acmag] = 0
+  alter @vssd_source[acmag] = 0
+  alter @{$supply}_source[acmag] = 1
+  ac dec 50 10k 30meg
+  let gain = mag(v(out)/v($supply))
+  let worst = vecmax(gain)
+  let hz = real(frequency)
+  let worst_hz = vecmax(hz*(gain ge worst))
+  echo "supply_gain_{$supply} = $&worst"
+  echo "supply_gain_{$supply}_hz = $&worst_hz"
+  meas ac supply_gain_{$supply}_1mhz find gain at=1meg
+  meas ac supply_gain_{$supply}_30mhz find gain at=30meg
+  destroy all
+end
+.endc
+.end
