@@ -39,12 +39,18 @@ cbump in 0 250f
 * DC path for the operating point only, its pole near 150 Hz
 rfeedback in out 10g
 
-xanalog in out vref vth vp_in iref rst comp pump vdda vssa vssd tulpix_analog
+* test-charge injector's line idle at 1.4 V through 1 kOhm
+vtest test_source 0 1.4
+rtest test_source test 1k
 
-* The sequencer holds pump low from vddd and vssd, and the comparator drives the D pin of its
-* sampling flop, as in the channel.
-xdriver vddd vssd vssd vddd vddd pump sky130_fd_sc_hd__inv_1
-xsample vssd comp vssd vssd vssd vddd vddd sample sky130_fd_sc_hd__dfrtp_1
+xanalog in out vref vth vp_in iref rst test comp pump vdda vssa vssd tulpix_analog
+
+* The sequencer's output stage holds pump low from vddd and vssd, and the comparator drives one
+* gate of the logic, both with the kit cells' devices.
+xdriver_p pump vddd vddd vddd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xdriver_n pump vddd vssd vssd sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0
+xgate_p gate_out comp vddd vddd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+xgate_n gate_out comp vssd vssd sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0
 
 .control
 set num_threads=1
