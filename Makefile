@@ -32,10 +32,10 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	rm -f build/xschem/$*.raw.spice
 
 # drawn blocks, one Magic script each
-DRAWN := comparator pump csa_ota csa
+DRAWN := comparator pump csa_ota csa refbuf bias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(patsubst %,build/layout/%.gds,$(DRAWN))
+layout: $(patsubst %,build/layout/%.gds,$(DRAWN)) build/layout/refbuf_amp.gds
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
@@ -45,6 +45,10 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 # the CSA reads its amplifier's layout
 build/layout/csa.gds: build/layout/csa_ota.gds
+
+# the buffer's script writes its amplifier first and reads it back
+build/layout/refbuf_amp.gds: build/layout/refbuf.gds
+	@test -s $@
 
 # layout pictures for the documents
 pictures: layout

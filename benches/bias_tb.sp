@@ -33,9 +33,19 @@ let ib_cmp_ua = i_cmp * 1e6
 let ib_buf_ua = i_buf * 1e6
 let idd_ua = -i_supply * 1e6
 
+* worst output against two fifths of iref
+let ib_error_pct = abs(ib_csa_ua/2 - 1)*100
+if abs(ib_cmp_ua/2 - 1)*100 > ib_error_pct
+  let ib_error_pct = abs(ib_cmp_ua/2 - 1)*100
+end
+if abs(ib_buf_ua/2 - 1)*100 > ib_error_pct
+  let ib_error_pct = abs(ib_buf_ua/2 - 1)*100
+end
+
 echo "ib_csa_ua = $&ib_csa_ua"
 echo "ib_cmp_ua = $&ib_cmp_ua"
 echo "ib_buf_ua = $&ib_buf_ua"
 echo "idd_ua = $&idd_ua"
+echo "ib_error_pct = $&ib_error_pct"
 .endc
 .end

@@ -1,4 +1,4 @@
-* Tulpix analog level: the five leaves and their wire loads
+* Tulpix analog level: the five leaves
 .subckt tulpix_analog in out vref vth vp_in iref rst comp pump vdda vssa vssd
 
 * analog leaves
@@ -7,7 +7,4 @@ xcomparator out vth comp ib_cmp vdda vssa comparator
 xpump pump vp in vdda vssa pump
 xrefbuf vp_in vp ib_buf vdda vssa refbuf
 xbias iref ib_csa ib_cmp ib_buf vdda vssa bias
-
-* estimated wiring of the blocks not drawn yet
-xwires vp ib_csa ib_cmp ib_buf vssa tulpix_wires
 .ends tulpix_analog
