@@ -56,12 +56,6 @@ xcmp out vth cmp_out ib_cmp vdda vssa comparator
 xgate_p gate_out cmp_out vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xgate_n gate_out cmp_out vssd vssd sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0
 
-* estimated wiring of the blocks not drawn
-cvp_wire vp vssa 20f
-cib_csa ib_csa vssa 10f
-cib_cmp ib_cmp vssa 10f
-cib_buf ib_buf vssa 10f
-
 * comparator copy for its trip point and bandwidth
 * It has its own supply so that its noise at the trip point stays out of the CSA output.
 vsupply_probe supply_probe 0 {vdd}

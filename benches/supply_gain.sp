@@ -1,7 +1,6 @@
 * supply_gain: gain from vdda, vddd and vssd to the CSA output, pump idle, CSA integrating
 
 .include $ROOT/spice/tulpix_analog.spice
-.include $ROOT/spice/tulpix_wires.spice
 
 * matrix supplies: 5 Ohm of grid, only the decoupling drawn in the pixel
 vdda_source vdda_s 0 dc {vdd} ac 0

@@ -1,4 +1,4 @@
-* Tulpix analog level: the five leaves and their wire loads
+* Tulpix analog level: the five leaves and the test-charge injector
 .subckt tulpix_analog in out vref vth vp_in iref rst test comp pump vdda vssa vssd
 
 * analog leaves
@@ -8,7 +8,4 @@ xpump pump vp in vdda vssa pump
 xrefbuf vp_in vp ib_buf vdda vssa refbuf
 xbias iref ib_csa ib_cmp ib_buf vdda vssa bias
 xinjector test in injector
-
-* estimated wiring of the blocks not drawn yet
-xwires vp ib_csa ib_cmp ib_buf vssa tulpix_wires
 .ends tulpix_analog
