@@ -830,6 +830,6 @@ def test_channel_frame_holds_the_reset_until_the_frame_reset_releases():
 def test_a_late_clock_keeps_the_phase_of_its_rising_edges():
     from tulpix.bench import clock
 
-    assert "pulse(0 {vdd} 4.9000e-09 0.2n" in clock()
-    assert "pulse(0 {vdd} 8.3490e-07 0.2n" in clock(830e-9)
-    assert "pulse(0 {vdd} 8.4490e-07 0.2n" in clock(protocol.CLOCK_START)
+    assert "pulse(0 {vdd} 4.7500e-09 0.5n 0.5n 4.5n 10n)" in clock()
+    assert "pulse(0 {vdd} 8.3475e-07 0.5n" in clock(830e-9)
+    assert "pulse(0 {vdd} 8.4475e-07 0.5n" in clock(protocol.CLOCK_START)

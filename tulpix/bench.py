@@ -16,7 +16,7 @@ BLOCK_PROBES = {name: f"v({name})" for name in ["out", "vth", "comp", "pump"]}
 # The default reltol of 1e-3 left the package up to 0.5% off and 0.25% apart between like
 # injections, so every transient runs at 1e-4, where a 2 ns maximum step costs no accuracy.
 MAX_STEP = 2e-9
-SOLVER = ".options reltol=1e-4 klu"
+RELTOL = 1e-4
 # ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, which made the channel
 # transient 65% longer. The bridges and d_cosim integrate nothing, so the channel keeps the
 # analog tolerance at which its figures were taken.
@@ -90,17 +90,18 @@ def test_line(edges=()):
 
 
 def clock(start=0.0):
-    """The 100 MHz pump clock through 50 Ohm, its rising edges at 5 ns + k 10 ns.
+    """The 100 MHz pump clock through 50 Ohm, crossing half the supply upwards at 5 ns + k 10 ns.
 
-    A clock that starts later keeps that phase, so the model's clock stays aligned with it.
+    The column's clock line reaches the pixel with 0.5 ns edges. A clock that starts later
+    keeps its phase, so the model's clock stays aligned with it.
     """
-    first = 4.9e-9 + 10e-9 * math.floor(start / 10e-9 + 1e-6)
-    return (f"vclk_source clk_s 0 pulse(0 {{vdd}} {first:.4e} 0.2n 0.2n 4.8n 10n)\n"
+    first = 4.75e-9 + 10e-9 * math.floor(start / 10e-9 + 1e-6)
+    return (f"vclk_source clk_s 0 pulse(0 {{vdd}} {first:.4e} 0.5n 0.5n 4.5n 10n)\n"
             "rclk clk_s clk 50\n")
 
 
 def run(name, tracks, pulses, stop, probes=None, workdir=None, top=None, lines=(),
-        parameters=(), control=(), test=(), clock_start=0.0):
+        parameters=(), control=(), test=(), clock_start=0.0, reltol=RELTOL):
     """Simulate the channel (or another top level) with its bench tracks and sensor current.
 
     `parameters` follow the header as .param lines, `lines` are added to the circuit and
@@ -136,7 +137,7 @@ def run(name, tracks, pulses, stop, probes=None, workdir=None, top=None, lines=(
         test_line(test),
         f".include {sensor}",
         *lines,
-        SOLVER,
+        f".options reltol={reltol:g} klu",
         ".control",
         "set num_threads=1",
         EVENT_TOLERANCE,

@@ -4,6 +4,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 from . import bench, model, protocol
 
+# The frame's count and residual need less than the calibration's package: at 2e-4 a frame
+# took 20% less CPU.
+FRAME_RELTOL = 2e-4
+
 
 def measure(pulses):
     vdd = float(bench.environment("VDD"))
@@ -16,7 +20,8 @@ def measure(pulses):
     with ThreadPoolExecutor(max_workers=2) as pool:
         channel = pool.submit(bench.run, "frame", protocol.channel_frame_tracks(),
                               pulses.after(protocol.CALIBRATION.end), protocol.LATCH_READ[1],
-                              probes=probes, clock_start=protocol.CLOCK_START)
+                              probes=probes, clock_start=protocol.CLOCK_START,
+                              reltol=FRAME_RELTOL)
         block = pool.submit(model.run_block)
         waves, cpu = channel.result()
         parameters, cpu_block = block.result()
