@@ -15,8 +15,9 @@ from tulpix.sensor import Pulses  # noqa: E402
 NS = 1e-9
 TRACKS = {"rst": [(0.0, 1), (50 * NS, 0)], "rst_n": [(0.0, 0), (20 * NS, 1)],
           "enable": [(100 * NS, 1)], "frame_end": [(0.0, 0)]}
-# 50 clock cycles after the references and the bias have settled
-AVERAGE = (1000 * NS, 1500 * NS)
+# 50 clock cycles once the reset and the first pumps are over; the operating point starts
+# the references and the bias settled
+AVERAGE = (300 * NS, 800 * NS)
 
 
 def mean_current(waves, name):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tulpix import bench, injector, protocol  # noqa: E402
+from tulpix import bench, frame, injector, protocol  # noqa: E402
 from tulpix.measure import counted_charge, error_pct  # noqa: E402
 
 PACKAGES = 10
@@ -16,7 +16,8 @@ def measure():
     chip, cpu_chip = injector.chip_reference("ten_packages_chip")
     pixel, cpu_pixel = injector.run("ten_packages_pixel")
     pulses, read = protocol.count_pulses(chip.package, PACKAGES)
-    waves, cpu = bench.run("ten_packages", protocol.count_tracks(), pulses, read + 10e-9)
+    waves, cpu = bench.run("ten_packages", protocol.count_tracks(), pulses, read + 10e-9,
+                           reltol=frame.FRAME_RELTOL)
     error, pumps, injected, residual = protocol.count_error(waves, pulses, chip.package, read)
 
     # the chip's own package and gain, then this pixel's through its injector

@@ -777,7 +777,8 @@ def test_injector_step_of_the_wrong_sign_is_refused():
 
     # the gain step turned round: the test line pushed the output down
     waves, pulses = injector_case(injector_charge=7.5e-15)
-    turned = (waves["time"] > injector.GAIN_STEP_AT) & (waves["time"] < injector.FIRST_SLOT)
+    calibration = injector.CALIBRATION
+    turned = (waves["time"] > calibration.gain_start + 5 * NS) & (waves["time"] < calibration.slots[1])
     waves["out"][turned] -= 2 * 7.5e-15 / C_F
     with pytest.raises(MeasurementError, match="test line"):
         injector.CALIBRATION.measure(waves, pulses)
@@ -805,7 +806,7 @@ def test_injector_steps_fall_from_the_rest_level_and_rise_only_in_reset():
     assert any(start <= steps[1][0] <= end for (start, _), (end, _)
                in zip(resets[0::2], resets[1::2]))
     assert test_line().startswith(f"vtest_source test_s 0 {TEST_REST}")
-    assert "pwl(0 1.4 4.5500e-07 1.4000 4.5600e-07 1.0500" in test_line(steps)
+    assert "pwl(0 1.4 6.0000e-07 1.4000 6.0100e-07 1.0500" in test_line(steps)
 
 
 def test_pulses_after_keep_the_later_pulses_and_their_kind():

@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from . import bench, model, protocol
 
-# The frame's count and residual need less than the calibration's package: at 2e-4 a frame
+# A count and a residual need less than the calibration's package: at 2e-4 a channel deck
 # took 20% less CPU.
 FRAME_RELTOL = 2e-4
 

@@ -21,12 +21,9 @@ NS = 1e-9
 GAIN_STEP = 0.35
 PUMP_STEPS = 2
 
-# the gain slot of the channel calibration, then the injector's step on its settled output
-GAIN_STEP_AT = 455 * NS
-GAIN_STEP_AFTER = (550 * NS, 598 * NS)
-
-# package slots from 600 ns: the bench's test current first, then the injector
-FIRST_SLOT = 600 * NS
+# slots after the bench's gain test, each from a reset: the injector's gain step, then a
+# package from the bench's test current, then a package from the injector
+FIRST_SLOT = 450 * NS
 
 
 @dataclass
@@ -55,18 +52,18 @@ class Result:
 
 
 class Calibration:
-    """Gain test, injector steps and one package injection of each kind, on the analog level."""
+    """Gain test, the injector's gain step and one package injection of each kind."""
 
     def __init__(self):
-        self.current_start = FIRST_SLOT + protocol.PACKAGE_LEAD
-        self.injector_slot = FIRST_SLOT + protocol.PACKAGE_SLOT
-        self.injector_start = self.injector_slot + protocol.PACKAGE_LEAD
-        self.end = self.injector_slot + protocol.PACKAGE_SLOT
+        self.slots = [FIRST_SLOT + k * protocol.PACKAGE_SLOT for k in range(3)]
+        self.gain_start, self.current_start, self.injector_start = (
+            slot + protocol.PACKAGE_LEAD for slot in self.slots)
+        self.end = self.slots[-1] + protocol.PACKAGE_SLOT
         self.starts = [self.current_start, self.injector_start]
 
     def resets(self):
         edges = [(0.0, 1), (protocol.RESET, 0)]
-        for slot in (FIRST_SLOT, self.injector_slot):
+        for slot in self.slots:
             edges += [(slot, 1), (slot + protocol.RESET, 0)]
         return edges
 
@@ -77,7 +74,7 @@ class Calibration:
 
     def test_steps(self):
         """Test line edges in volts; the line rises back only while the CSA is in reset."""
-        return [(GAIN_STEP_AT, TEST_REST - GAIN_STEP), (FIRST_SLOT + 10 * NS, TEST_REST),
+        return [(self.gain_start, TEST_REST - GAIN_STEP), (self.slots[1] + 10 * NS, TEST_REST),
                 (self.injector_start, TEST_REST - PUMP_STEPS * GAIN_STEP)]
 
     def pulses(self):
@@ -86,32 +83,31 @@ class Calibration:
         pulses.add_current(self.current_start, protocol.PACKAGE_LENGTH, protocol.TEST_CURRENT)
         return pulses
 
-    def injection(self, waves, start, at):
-        """Settled output step of the injection at `start`, which must draw one pump."""
+    def injection(self, waves, start, at, pumps=1):
+        """Settled output step of the injection at `start`, which must draw `pumps` pumps."""
         time, out = waves["time"], waves["out"]
         before = (start + protocol.PACKAGE_BEFORE[0], start + protocol.PACKAGE_BEFORE[1])
         after = (start + protocol.PACKAGE_AFTER[0], start + protocol.PACKAGE_AFTER[1])
         check_linear(time, out, before[0], after[1])
-        pumps = count_edges(time, waves["pump"], logic_threshold(waves["pump"]), before[1],
+        drawn = count_edges(time, waves["pump"], logic_threshold(waves["pump"]), before[1],
                             after[1])
-        if pumps != 1:
-            raise MeasurementError(f"the injection at {start / NS:.0f} ns drew {pumps} pumps")
+        if drawn != pumps:
+            raise MeasurementError(f"the injection at {start / NS:.0f} ns drew {drawn} pumps")
         return step(time, out, before, after, at), before
 
     def measure(self, waves, pulses):
         time, out = waves["time"], waves["out"]
-        check_linear(time, out, protocol.GAIN_BEFORE[0], GAIN_STEP_AFTER[1])
-        pump = logic_threshold(waves["pump"])
-        if count_edges(time, waves["pump"], pump, 0.0, GAIN_STEP_AFTER[1]):
+        check_linear(time, out, protocol.GAIN_BEFORE[0], protocol.GAIN_AFTER[1])
+        if count_edges(time, waves["pump"], logic_threshold(waves["pump"]), 0.0,
+                       protocol.GAIN_AFTER[1]):
             raise MeasurementError("a pump fired while pumping was held off")
-
         test_charge = pulses.charge(protocol.GAIN_BEFORE[1], protocol.GAIN_AFTER[0])
         gain = residual_gain(test_charge, step(time, out, protocol.GAIN_BEFORE,
                                                protocol.GAIN_AFTER, protocol.GAIN_AT))
-        step_gain = step(time, out, protocol.GAIN_AFTER, GAIN_STEP_AFTER, GAIN_STEP_AT)
+
+        step_gain, _ = self.injection(waves, self.gain_start, self.gain_start, pumps=0)
         if step_gain <= 0:
             raise MeasurementError(f"the test line's step moved the output by {step_gain:g} V")
-
         current_step, before = self.injection(
             waves, self.current_start, self.current_start + protocol.PACKAGE_LENGTH / 2)
         injected = pulses.charge(before[1], self.current_start + protocol.PACKAGE_AFTER[0])
