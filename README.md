@@ -116,35 +116,60 @@ CSA output in use runs from 0.48 V to 1.05 V.
 
 ## Frame and calibration
 
-Each bench that needs the package calibrates its own instance. With pumping held off by
-`enable`, a 10 fC test charge gives the residual gain G (C per V at the CSA output). Then
-one single-package injection after a CSA reset draws one pump, and the package is the
-injected charge less G times the settled output step. The calibration takes 830 ns.
+A bench calibrates its own instance on the analog level (`tulpix_analog`), where `pump` comes
+from the bench through a kit inverter, rising 85 ns after an injection starts and staying high
+for three clock cycles, as the sequencer does at tt. With the pump held off, a 10 fC test
+current gives the residual gain G (C per V at the CSA output). Then one single-package
+injection after a CSA reset draws one pump, and the package is the injected charge less G
+times the settled output step.
 
-The frame bench calibrates in the channel, then runs 5 us of seeded Poisson photons (30 keV
-in CdTe, 1.08 fC in 10 ns) with 1 nA of leakage. `enable` stays low through the frame reset
-and rises at the baseline sample, 100 ns after the reset opens, and falls 60 ns before the
-end sample. `frame_end` then stays high for three clock cycles, and the count latch takes
-the counter's value, its overflow and its overrange flag. The counted charge is the latched
-count times the package, plus G times the output change between the two samples, and the
-injected charge is the sensor's charge over the same window. The bench also prints the
+The chip itself is calibrated pixel by pixel through its test-charge injector, a 3.2 um MIM
+from the global test line `test` to the CSA input. The line rests at 1.4 V and falls, because
+a falling step brings the sensor's sign of charge. A 0.35 V step gives Q_inj / G, and after a
+reset a 0.7 V step draws one pump, so each pixel measures its gain and its package in units
+of one chip-wide injector charge Q_inj: the package is Q_inj (2 − step_pump / step_gain).
+The package bench runs both calibrations on every mismatch sample, and the spread of the
+injector charge that would make each pixel's calibrated package exact is the spread that the
+chip sees (calibrated_package_sigma). ten_packages counts each sample's charge with the
+corner's mismatch-free package and gain, and with the sample's own injector calibration
+against the mismatch-free pixel's Q_inj.
+
+The frame bench runs 5 us of seeded Poisson photons (30 keV in CdTe, 1.08 fC in 10 ns) with
+1 nA of leakage on the channel. Its gain and package come from the block run beside it, which
+also gives the model its parameters, so the channel deck holds the frame alone: it sits in
+reset with its clock stopped until the frame reset, and crosses that time in a few hundred
+steps. `enable` rises at the baseline sample, 100 ns after the reset opens, and falls 60 ns
+before the end sample. `frame_end` then stays high for three clock cycles, and the count latch
+takes the counter's value, its overflow and its overrange flag. The counted charge is the
+latched count times the package, plus G times the output change between the two samples, and
+the injected charge is the sensor's charge over the same window. The bench also prints the
 number of `pump_strobe` edges in the frame (`strobes`), and it refuses a latch bit that is
 unknown or not at a rail.
+
+The photons reach the transient from a table through XSPICE's filesource, which sets no
+breakpoints. As a PWL source they made the transient stop at every corner of every pulse
+(11,116 corners in a 0.6 uA frame). The calibration's test currents keep their breakpoints.
+
+The channel benches take their supplies as a pixel matrix gives them: vdda and vddd each
+through 5 Ohm with no decoupling but what the pixel draws, vssa as the bench ground and vssd
+1 Ohm from it. The pump clock crosses half the supply at 5 ns + k 10 ns with 0.5 ns edges
+through 50 Ohm.
 
 The channel benches run the gate-level counter and latch (build/synth/frame_counter.vvp, on
 the kit's functional cell models) in Icarus through ngspice's d_cosim, behind adc bridges on
 `clk`, `rst_n`, `enable`, `frame_end`, `pump_strobe` and `pump_chain`, and dac bridges on the
-latch outputs. The bridges draw nothing, so the capacitance of the kit-cell pins that
-each of those inputs drives in the synthesised counter (from the tt Liberty, 112 fF on
-`rst_n` and 2 fF to 12 fF on the others) is placed on its net in the channel. ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, which would
-make a frame 65% longer, so every channel deck sets `xtrtol` back to 7. The power bench
-keeps every logic cell in transistors (build/synth/tulpix_logic.spice), so the counter's
-clock gates draw their share of the supply.
+latch outputs. The bridges draw nothing, so the capacitance of the kit-cell pins that each of
+those inputs drives in the synthesised counter (from the tt Liberty, 112 fF on `rst_n` and
+2 fF to 12 fF on the others) is placed on its net in the channel. ngspice lowers trtol from 7
+to 1 in a deck with XSPICE devices, which would make a frame 65% longer, so every channel deck
+sets `xtrtol` back to 7. The sequencer, which sits between the comparator and the pump, is
+always simulated as the kit's cell netlists. The power bench keeps every logic cell in
+transistors (build/synth/tulpix_logic.spice), so the counter's clock gates draw their share
+of the supply.
 
-The package bench, and the mismatch-free reference package of ten_packages, calibrate on
-the analog level alone. There `pump` comes from the bench through a kit inverter, rising
-85 ns after the injection starts and staying high for three clock cycles, as the sequencer
-does at tt. Every transient runs at reltol 1e-4 with KLU and a 2 ns maximum step.
+Calibrations run at reltol 1e-4 with KLU and a 2 ns maximum step. The frame and the count of
+ten_packages need less than the package, and run at reltol 2e-4, which saves a fifth of
+their CPU time.
 
 ## Use
 
