@@ -4,7 +4,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-LEAVES := csa comparator pump refbuf bias
+LEAVES := csa comparator pump refbuf bias level
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 IIN ?= 1e-7
 
@@ -106,7 +106,7 @@ frame: all setup
 
 # each block's bench once at the crossed corners, outside CI
 CROSSED_CORNERS := ss_1v62_hot ff_1v62_hot ff_1v98_cold ss_passives_low ff_passives_high sf_1v62 fs_1v62
-CROSSED_BENCHES := csa_tb csa_loop noise comparator_tb pump_tb refbuf_tb refbuf_loop bias_tb
+CROSSED_BENCHES := csa_tb csa_loop noise comparator_tb pump_tb refbuf_tb refbuf_loop bias_tb level_tb
 
 crossed: all
 	@mkdir -p build/crossed

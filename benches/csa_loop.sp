@@ -50,6 +50,18 @@ xcmp feedback vth cmp_out ibias_cmp vdda vssa comparator
 xgate_p gate_out cmp_out vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xgate_n gate_out cmp_out vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0
 
+* output load: level detector, biased from its own reference diode
+iref_level vdda iref 5u
+xbias_level iref ib_csa_level ib_cmp_level ib_buf_level vdda vssa bias
+rib_csa_level vdda ib_csa_level 100k
+rib_cmp_level vdda ib_cmp_level 100k
+rib_buf_level vdda ib_buf_level 100k
+vtop_src vtop_source 0 1.025
+rtop vtop_source vtop 10k
+ctop vtop 0 1p
+xlevel feedback vtop iref level_out vdda vssa level
+clevel_out level_out 0 6.7f
+
 * the csa cell itself with the same loads, to check the rebuilt network
 xcsa in_cell cell_out vref rst ibias_cell vdda vssa csa
 ibias_cell ibias_cell vssa 2u
@@ -63,6 +75,8 @@ cwire_cell cell_out 0 15f
 xcmp_cell cell_out vth cmp_out_cell ibias_cmp_cell vdda vssa comparator
 xgate_p_cell gate_out_cell cmp_out_cell vdda vdda sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xgate_n_cell gate_out_cell cmp_out_cell vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0
+xlevel_cell cell_out vtop iref level_out_cell vdda vssa level
+clevel_out_cell level_out_cell 0 6.7f
 itest_cell 0 in_cell dc 0 ac 0
 itest 0 in dc 0 ac 0
 

@@ -38,6 +38,18 @@ xcmp out vth cmp_out ibias_cmp supply_cmp vssa comparator
 xgate_p gate_out cmp_out supply_cmp supply_cmp sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 xgate_n gate_out cmp_out vssa vssa sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0.446 nrs=0.446 sa=0 sb=0 sd=0
 
+* output load: level detector on the same supply, biased from its own reference diode
+iref_level supply_cmp iref 5u
+xbias_level iref ib_csa_level ib_cmp_level ib_buf_level supply_cmp vssa bias
+rib_csa_level supply_cmp ib_csa_level 100k
+rib_cmp_level supply_cmp ib_cmp_level 100k
+rib_buf_level supply_cmp ib_buf_level 100k
+vtop_src vtop_source 0 1.025
+rtop vtop_source vtop 10k
+ctop vtop 0 1p
+xlevel out vtop iref level_out supply_cmp vssa level
+clevel_out level_out 0 6.7f
+
 * reset recovery: two more CSAs on a supply of their own, charged to 0.95 V and reset for 35 ns and 60 ns,
 * released together
 vsupply_reset supply_reset 0 {vdd}

@@ -5,13 +5,14 @@
 `timescale 1ns / 1ps
 
 module frame_counter_cosim (
-    input  wire [5:0]  inputs,
+    input  wire [6:0]  inputs,
     output wire [13:0] outputs
 );
 
     wire        clk;
     wire        rst_n;
     wire        enable;
+    wire        above;
     wire        frame_end;
     wire        pump_strobe;
     wire        pump_chain;
@@ -19,11 +20,11 @@ module frame_counter_cosim (
     wire        overflow;
     wire        overrange;
 
-    assign {clk, rst_n, enable, frame_end, pump_strobe, pump_chain} = inputs;
+    assign {clk, rst_n, enable, above, frame_end, pump_strobe, pump_chain} = inputs;
     assign outputs = {count, overflow, overrange};
 
     frame_counter counter (
-        .clk(clk), .rst_n(rst_n), .enable(enable), .frame_end(frame_end),
+        .clk(clk), .rst_n(rst_n), .enable(enable), .above(above), .frame_end(frame_end),
         .pump_strobe(pump_strobe), .pump_chain(pump_chain),
         .count(count), .overflow(overflow), .overrange(overrange)
     );

@@ -16,7 +16,8 @@ from tulpix.measure import MeasurementError, logged_value  # noqa: E402
 NOMINAL = {"gain": 105.9, "package": 19.86, "baseline": 0.5995, "threshold": 0.7, "tau": 5.26,
            "dump_delay": 9.03, "rise_delay": 7.85, "fall_delay": 5.82, "clip_low": 0.132,
            "clip_high": 1.798, "span": 0.7006, "input_resistance": 0.0173,
-           "input_capacitance": 637.0, "open_loop_gain": 639.0, "input_floor": 0.77}
+           "input_capacitance": 637.0, "open_loop_gain": 639.0, "input_floor": 0.77,
+           "level_threshold": 1.031, "level_rise_delay": 12.3, "level_fall_delay": 16.2}
 FIGURES = ["failures", "reset_unknown_outputs"]
 
 

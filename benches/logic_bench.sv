@@ -6,6 +6,7 @@ module logic_bench;
 
     localparam real PHOTON = 1.084;
     localparam real FRAME = 5000.0;
+    localparam real SETTLE = 100.0;
 
     logic clk;
     logic rst = 1'b1;
@@ -75,15 +76,15 @@ module logic_bench;
         end
     endtask
 
-    // one frame from now: reset, baseline 100 ns after release, then the frame and its latch
+    // one frame from now: reset, baseline `settle` after release, then the frame and its latch
     // Returns the strobes of the frame, the output change and the injected charge in fC.
-    task automatic frame(input real length, output int counted, output real residual,
-                         output real injected);
+    task automatic frame(input real length, input real settle, output int counted,
+                         output real residual, output real injected);
         real base_charge, base_out;
         int first;
         rst = 1'b1;
         #50 rst = 1'b0;
-        #100;
+        #(settle);
         enable = 1'b1;
         first = strobes;
         base_out = channel.out;
@@ -96,6 +97,21 @@ module logic_bench;
         #5 frame_end = 1'b1;
         #30 frame_end = 1'b0;
         #10;
+    endtask
+
+    // one burst `lead` ns ahead of the baseline or of the end sample of a frame from now
+    task automatic burst_frame(input real charge, input real lead, input bit at_end,
+                               input real length, input real settle);
+        real sample;
+        int pumps;
+        real residual, injected;
+        string name;
+        name = at_end ? "end sample" : "baseline";
+        sample = $realtime + 50.0 + settle + (at_end ? length : 0.0);
+        channel.sensor.add(sample - lead, 9.0, charge);
+        frame(length, settle, pumps, residual, injected);
+        check(overrange === 1'b1, $sformatf("%0.1f fC %0.0f ns before the %s not flagged",
+                                           charge, lead, name));
     endtask
 
     function automatic real error_pct(input int pumps, input real residual, input real injected);
@@ -117,20 +133,20 @@ module logic_bench;
         check(unknown == 0, "unknown outputs after reset");
 
         // no photons: leakage alone stays under the threshold
-        frame(FRAME, pumps, residual, injected);
+        frame(FRAME, SETTLE, pumps, residual, injected);
         check(count == 0 && pumps == 0, $sformatf("dark frame counted %0d", count));
         check(overrange === 1'b0 && overflow === 1'b0, "flags set in a dark frame");
 
         // one photon burst of 15 fC draws one pump
         now = $realtime;
         channel.sensor.add(now + 400.0, 9.0, 15.0);
-        frame(FRAME, pumps, residual, injected);
+        frame(FRAME, SETTLE, pumps, residual, injected);
         check(count == 1 && pumps == 1, $sformatf("15 fC counted %0d pumps", count));
 
         // rated rate: the latch reads the strobes, the charge balances and the flag stays low
         now = $realtime;
         poisson(now + 50.0, now + FRAME + 200.0, 0.2);
-        frame(FRAME, pumps, residual, injected);
+        frame(FRAME, SETTLE, pumps, residual, injected);
         check(count == pumps, $sformatf("latch %0d against %0d strobes at 0.2 uA", count, pumps));
         check(pumps > 40 && pumps < 60, $sformatf("%0d pumps at 0.2 uA", pumps));
         check($abs(error_pct(pumps, residual, injected)) < 1.5,
@@ -140,7 +156,7 @@ module logic_bench;
         // above the maximum rate the pump runs back-to-back and the flag is set
         now = $realtime;
         poisson(now + 50.0, now + FRAME + 200.0, 0.6);
-        frame(FRAME, pumps, residual, injected);
+        frame(FRAME, SETTLE, pumps, residual, injected);
         check(count == pumps, $sformatf("latch %0d against %0d strobes at 0.6 uA", count, pumps));
         check(pumps >= 95 && pumps <= 100, $sformatf("%0d pumps at 0.6 uA", pumps));
         check(overrange === 1'b1, "no overrange at 0.6 uA");
@@ -150,7 +166,7 @@ module logic_bench;
         poisson(now + 50.0, now + FRAME + 200.0, 0.1);
         held = count;
         fork
-            frame(FRAME, pumps, residual, injected);
+            frame(FRAME, SETTLE, pumps, residual, injected);
             begin
                 #2000 check(count == held && overrange === 1'b1, "latch changed inside a frame");
             end
@@ -160,12 +176,31 @@ module logic_bench;
         // a burst of two packages stays unflagged, one of 15 packages is flagged
         now = $realtime;
         channel.sensor.add(now + 400.0, 9.0, 40.0);
-        frame(FRAME, pumps, residual, injected);
+        frame(FRAME, SETTLE, pumps, residual, injected);
         check(overrange === 1'b0 && count == 2, $sformatf("40 fC burst: %0d pumps, flag %b", count, overrange));
         now = $realtime;
         channel.sensor.add(now + 400.0, 9.0, 300.0);
-        frame(FRAME, pumps, residual, injected);
+        frame(FRAME, SETTLE, pumps, residual, injected);
         check(overrange === 1'b1, "300 fC burst not flagged");
+
+        // a burst near either sample leaves the output out of range there and sets the flag,
+        // though too few pumps follow it for the run rule
+        // Before the baseline the frame settles 400 ns, so each burst lands after the reset.
+        for (real lead = 100.0; lead <= 300.0; lead += 100.0) begin
+            burst_frame(150.0, lead, 1'b1, 1000.0, SETTLE);
+            burst_frame(216.8, lead, 1'b1, 1000.0, SETTLE);
+            burst_frame(100.0, lead, 1'b0, 1000.0, 400.0);
+            burst_frame(216.8, lead, 1'b0, 1000.0, 400.0);
+        end
+        burst_frame(100.0, 60.0, 1'b0, 1000.0, SETTLE);
+
+        // rated frames after them leave the flag clear
+        for (int repeat_index = 0; repeat_index < 3; repeat_index++) begin
+            now = $realtime;
+            poisson(now + 50.0, now + FRAME + 200.0, 0.2);
+            frame(FRAME, SETTLE, pumps, residual, injected);
+            check(overrange === 1'b0, "overrange at the rated 0.2 uA after a flagged frame");
+        end
 
         // no pump while disabled
         now = $realtime;
@@ -178,7 +213,7 @@ module logic_bench;
         // saturation: 4096 pumps and more read 4095 with the overflow flag
         now = $realtime;
         channel.sensor.add(now + 200.0, 220000.0, 0.6 * 220000.0);
-        frame(216000.0, pumps, residual, injected);
+        frame(216000.0, SETTLE, pumps, residual, injected);
         check(pumps > 4095, $sformatf("only %0d pumps in the long frame", pumps));
         check(count == 12'hfff && overflow === 1'b1, $sformatf("count %0d, overflow %b", count, overflow));
 

@@ -27,13 +27,14 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 4.0 $tracks
 set_input_delay {*}$outside -min 1.0 $tracks
 
-# comparator
-# comp has no clock, so only its wire to the falling-edge sampling flop is bounded, and the
-# input delay merely starts that path. The flop is the first synchroniser stage, so hold is
-# not checked.
-set_input_delay 0.0 -clock clk [get_ports comp]
-set_max_delay 2.0 -ignore_clock_latency -from [get_ports comp]
-set_false_path -hold -from [get_ports comp]
+# comparator and level detector
+# comp and above have no clock, so only their paths to the flops that sample them (the
+# falling-edge sampling flop and the overrange flag) are bounded, and the input delay merely
+# starts each path. Those flops are the first synchroniser stages, so hold is not checked.
+set detectors [get_ports {comp above}]
+set_input_delay 0.0 -clock clk $detectors
+set_max_delay 2.0 -ignore_clock_latency -from $detectors
+set_false_path -hold -from $detectors
 
 # outputs
 # The periphery's readout registers take count, the flags and pump_strobe on clk, and 3 ns

@@ -21,6 +21,7 @@ module tulpix_model (
     wire real charge;
     wire real out;
     wire real sag;
+    wire      above;
     real threshold;
 
     initial if (!$value$plusargs("threshold=%f", threshold)) $fatal(1, "tulpix_model: no +threshold");
@@ -31,13 +32,14 @@ module tulpix_model (
     sensor_model sensor (.charge(photons));
     csa_model csa (.charge(charge), .rst(rst), .out(out), .sag(sag));
     comparator_model comparator (.out(out), .threshold(threshold), .comp(comp));
+    level_model level (.out(out), .above(above));
     pump_model pump_source (.pump(pump), .sag(sag), .charge(packages));
 
     // logic
     tulpix_logic logic_block (
-        .clk(clk), .rst_n(rst_n), .enable(enable), .comp(comp), .frame_end(frame_end),
-        .pump(pump), .pump_strobe(pump_strobe), .count(count), .overflow(overflow),
-        .overrange(overrange)
+        .clk(clk), .rst_n(rst_n), .enable(enable), .comp(comp), .above(above),
+        .frame_end(frame_end), .pump(pump), .pump_strobe(pump_strobe), .count(count),
+        .overflow(overflow), .overrange(overrange)
     );
 
 endmodule

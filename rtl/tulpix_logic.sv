@@ -7,6 +7,7 @@ module tulpix_logic (
     input  logic        rst_n,
     input  logic        enable,
     input  logic        comp,
+    input  logic        above,
     input  logic        frame_end,
     output logic        pump,
     output logic        pump_strobe,
@@ -23,7 +24,7 @@ module tulpix_logic (
     );
 
     frame_counter counter (
-        .clk(clk), .rst_n(rst_n), .enable(enable), .frame_end(frame_end),
+        .clk(clk), .rst_n(rst_n), .enable(enable), .above(above), .frame_end(frame_end),
         .pump_strobe(pump_strobe), .pump_chain(pump_chain),
         .count(count), .overflow(overflow), .overrange(overrange)
     );

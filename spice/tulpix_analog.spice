@@ -1,13 +1,14 @@
-* Tulpix analog level: the five leaves and their wire loads
-.subckt tulpix_analog in out vref vth vp_in iref rst comp pump vdda vssa vssd
+* Tulpix analog level: the six leaves and their wire loads
+.subckt tulpix_analog in out vref vth vtop vp_in iref rst comp above pump vdda vssa vssd
 
 * analog leaves
 xcsa in out vref rst ib_csa vdda vssa csa
 xcomparator out vth comp ib_cmp vdda vssa comparator
+xlevel out vtop iref above vdda vssa level
 xpump pump vp in vdda vssa pump
 xrefbuf vp_in vp ib_buf vdda vssa refbuf
 xbias iref ib_csa ib_cmp ib_buf vdda vssa bias
 
 * estimated wiring of the blocks not drawn yet
-xwires vp ib_csa ib_cmp ib_buf vssa tulpix_wires
+xwires out vtop above vp ib_csa ib_cmp ib_buf vssa vssd tulpix_wires
 .ends tulpix_analog

@@ -1,6 +1,6 @@
 * Estimated wire loads of the Tulpix channel
 * Each capacitor is dropped when the block that owns its net is drawn and extracted.
-.subckt tulpix_wires vp ib_csa ib_cmp ib_buf vssa
+.subckt tulpix_wires out vtop above vp ib_csa ib_cmp ib_buf vssa vssd
 
 * reference buffer output
 cvp vp vssa 20f
@@ -9,6 +9,12 @@ cvp vp vssa 20f
 cib_csa ib_csa vssa 10f
 cib_cmp ib_cmp vssa 10f
 cib_buf ib_buf vssa 10f
+
+* level detector beside the comparator: its branch of the CSA output, its share of the
+* threshold line and its output to the logic
+cout out vssa 2f
+cvtop vtop vssa 5f
+cabove above vssd 5f
 .ends tulpix_wires
 
 * sequencer

@@ -177,7 +177,7 @@ def frame_case(residual_fc, pumps=25, package=20e-15):
 def test_frame_error_with_residuals_of_both_signs(residual_fc):
     waves, pulses = frame_case(residual_fc)
     assert protocol.frame_strobes(waves) == 25
-    error, counted, injected = protocol.frame_error(waves, pulses, C_F, 20e-15, 25)
+    error, counted, injected = protocol.frame_error(waves, pulses, C_F, 20e-15, 25, 0)
     assert injected == close(500e-15 + residual_fc * 1e-15, rel=1e-3)
     assert counted == close(injected, rel=1e-3)
     assert abs(error) < 0.1
@@ -185,14 +185,71 @@ def test_frame_error_with_residuals_of_both_signs(residual_fc):
 
 def test_frame_error_sees_a_wrong_package():
     waves, pulses = frame_case(7.0)
-    error, *_ = protocol.frame_error(waves, pulses, C_F, 21e-15, 25)
+    error, *_ = protocol.frame_error(waves, pulses, C_F, 21e-15, 25, 0)
     assert error == close(100 * 25e-15 / 507e-15, rel=0.01)
 
 
 def test_frame_error_sees_a_missing_pump():
     waves, pulses = frame_case(7.0)
-    error, *_ = protocol.frame_error(waves, pulses, C_F, 20e-15, 24)
+    error, *_ = protocol.frame_error(waves, pulses, C_F, 20e-15, 24, 0)
     assert error == close(-100 * 20e-15 / 507e-15, rel=0.01)
+
+
+def lifted(waves, at, level):
+    """The frame's CSA output moved to `level` around one sample time."""
+    moved = dict(waves, out=waves["out"].copy())
+    near = np.abs(moved["time"] - at) < 20 * NS
+    moved["out"][near] = level
+    return moved
+
+
+def test_frame_samples_read_the_baseline_and_the_end():
+    waves, _ = frame_case(-7.0)
+    baseline, end = protocol.frame_samples(waves)
+    assert baseline == close(BASELINE, abs=1e-4)
+    assert end == close(BASELINE - 0.07, abs=1e-3)
+
+
+@pytest.mark.parametrize("at", [protocol.BASELINE, protocol.FRAME_END])
+@pytest.mark.parametrize("level", [1.06, 0.47])
+def test_sample_outside_the_linear_range_needs_the_flag(at, level):
+    waves, pulses = frame_case(7.0)
+    waves = lifted(waves, at, level)
+    with pytest.raises(MeasurementError, match="without the overrange flag"):
+        protocol.frame_error(waves, pulses, C_F, 20e-15, 25, 0)
+    _, counted, _ = protocol.frame_error(waves, pulses, C_F, 20e-15, 25, 1)
+    baseline, end = (level, BASELINE + 0.07) if at == protocol.BASELINE else (BASELINE, level)
+    assert counted == close(500e-15 + C_F * (end - baseline), rel=1e-3)
+
+
+@pytest.mark.parametrize("samples", [(1.049, 0.481), (0.481, 1.049)])
+def test_samples_just_inside_the_range_pass(samples):
+    protocol.check_samples(samples, 0)
+
+
+@pytest.mark.parametrize("samples", [(1.051, 0.6), (0.6, 1.051), (0.479, 0.6), (0.6, 0.479)])
+def test_samples_just_outside_the_range_are_refused(samples):
+    with pytest.raises(MeasurementError):
+        protocol.check_samples(samples, 0)
+    protocol.check_samples(samples, 1)
+
+
+@pytest.mark.parametrize("samples, overrange", [((0.6, math.nan), 0), ((0.6, 0.7), None),
+                                                ((0.6, 0.7), 2), ((0.6,), 0),
+                                                ((0.6, 0.7, 0.8), 1)])
+def test_garbled_samples_or_flag_are_refused(samples, overrange):
+    with pytest.raises(MeasurementError):
+        protocol.check_samples(samples, overrange)
+
+
+def test_frame_without_its_output_or_its_end_is_refused():
+    waves, pulses = frame_case(7.0)
+    with pytest.raises(MeasurementError):
+        protocol.frame_samples({"time": waves["time"]})
+    short = {name: values[waves["time"] < protocol.FRAME_END - 5 * NS]
+             for name, values in waves.items()}
+    with pytest.raises(MeasurementError, match="span"):
+        protocol.frame_error(short, pulses, C_F, 20e-15, 25, 0)
 
 
 # count latch
@@ -269,6 +326,49 @@ def test_latch_refuses_a_missing_bit_or_window():
 def test_latch_that_disagrees_with_the_strobes_is_refused(count, overflow, strobes):
     with pytest.raises(MeasurementError, match=f"after {strobes} pump strobes"):
         protocol.frame_latch(latch_waves(count, overflow), VDD, strobes)
+
+
+# late burst
+
+def late_waves(count, overrange, strobes, flag_level=None):
+    """Strobes in a late-burst frame and the latch holding `count` and the flag after it."""
+    time = np.arange(0.0, protocol.LATE_READ[1] + 2 * NS, 0.5 * NS)
+    strobe = np.zeros_like(time)
+    for index in range(strobes):
+        when = protocol.LATE_END - 240 * NS + 50 * NS * index
+        strobe[(time >= when) & (time < when + 10 * NS)] = VDD
+    waves = {"time": time, "pump_strobe": strobe}
+    held = time > protocol.LATE_END + 8 * NS
+    for position, name in enumerate(protocol.COUNT_BITS):
+        waves[name] = np.where(held, ((count >> position) & 1) * VDD, 0.0)
+    waves["overrange"] = np.where(held, overrange * VDD if flag_level is None else flag_level, 0.0)
+    return waves
+
+
+@pytest.mark.parametrize("overrange", [0, 1])
+def test_late_latch_reads_count_and_flag(overrange):
+    assert protocol.late_latch(late_waves(4, overrange, 4), VDD) == (4, overrange)
+
+
+@pytest.mark.parametrize("count, strobes", [(3, 4), (4, 3), (0, 4)])
+def test_late_latch_that_disagrees_with_the_strobes_is_refused(count, strobes):
+    with pytest.raises(MeasurementError, match="strobes"):
+        protocol.late_latch(late_waves(count, 1, strobes), VDD)
+
+
+def test_late_latch_refuses_an_unknown_or_missing_flag():
+    with pytest.raises(MeasurementError, match="overrange"):
+        protocol.late_latch(late_waves(4, 1, 4, flag_level=0.9), VDD)
+    waves = late_waves(4, 1, 4)
+    del waves["overrange"]
+    with pytest.raises(MeasurementError, match="overrange"):
+        protocol.late_latch(waves, VDD)
+
+
+def test_late_burst_lands_250_ns_before_the_end_sample():
+    pulses = protocol.late_pulses(216.8e-15)
+    assert pulses.starts == [protocol.LATE_END - 250 * NS]
+    assert pulses.charge(protocol.LATE_BASELINE, protocol.LATE_END) == close(216.8e-15, rel=1e-9)
 
 
 LOADED_LOG = """Circuit: * Tulpix frame bench, corner tt

@@ -97,3 +97,49 @@ def test_agreement_is_relative_to_the_transistors():
     assert model.agreement_pct(100.0, 101.0) == pytest.approx(100.0 / 101.0)
     with pytest.raises(MeasurementError):
         model.agreement_pct(1.0, 0.0)
+
+
+def detector_case(threshold=1.03, rise=12 * NS, fall=16 * NS):
+    """Block-run CSA output from the burst on, and an ideal detector with known delays."""
+    start = 1000 * NS
+    time = np.arange(0.0, start + model.LENGTH, 0.2 * NS)
+    into = time - start
+    out = np.full_like(time, 0.6)
+    burst = (into >= model.BURST[0]) & (into < model.LEVEL_RESET)
+    out[burst] = 1.8 - 1.2 * np.exp(-(into[burst] - model.BURST[0]) / (5 * NS))
+    fill_end = model.LEVEL_FILL[0] + model.LEVEL_FILL[1]
+    ramp_end = model.LEVEL_RAMP[0] + model.LEVEL_RAMP[1]
+    back_end = model.LEVEL_BACK[0] + model.LEVEL_BACK[1]
+    slope = 0.2e-3 / NS
+    fill = (into >= model.LEVEL_FILL[0]) & (into < fill_end)
+    out[fill] = 0.6 + 0.35 * (into[fill] - model.LEVEL_FILL[0]) / model.LEVEL_FILL[1]
+    up = (into >= fill_end) & (into < ramp_end)
+    out[up] = 0.95 + slope * (into[up] - fill_end)
+    peak = 0.95 + slope * (ramp_end - fill_end)
+    down = (into >= ramp_end) & (into < back_end)
+    out[down] = peak - slope * (into[down] - ramp_end)
+    out[into >= back_end] = peak - slope * (back_end - ramp_end)
+    over = out > threshold
+    above = np.zeros_like(time)
+    for index in range(1, len(time)):
+        delay = rise if over[index] else fall
+        before = np.interp(time[index] - delay, time, over.astype(float))
+        above[index] = 1.8 if before >= 0.5 else 0.0
+    return time, out, above, start
+
+
+def test_level_parameters_read_threshold_and_both_delays():
+    time, out, above, start = detector_case()
+    threshold, rise, fall = model.level_parameters(time, out, above, start)
+    # the ramp lags of 2.4 mV up and 3.2 mV down leave 0.4 mV in the mean
+    assert threshold == pytest.approx(1.0296, abs=0.3e-3)
+    assert rise == pytest.approx(12 * NS, abs=0.5 * NS)
+    assert fall == pytest.approx(16 * NS, abs=0.5 * NS)
+
+
+def test_level_parameters_refuse_a_detector_that_never_switches():
+    time, out, _, start = detector_case()
+    with pytest.raises(MeasurementError):
+        model.level_parameters(time, out, np.zeros_like(time), start)
+    with pytest.raises(MeasurementError):
+        model.level_parameters(time, out, np.full_like(time, 1.8), start)

@@ -27,8 +27,9 @@ LATCH = " ".join(COUNT_BITS + FLAGS)
 CHANNEL = [
     f".include {ROOT / 'spice/tulpix_channel.spice'}",
     f".include {ROOT / 'benches/pump_clock.spice'}",
-    "xchannel in out vref vth vp_in iref rst clk rst_n enable frame_end comp pump pump_strobe",
-    f"+ pump_chain {LATCH} vdda vssa vddd vssd tulpix_channel",
+    f".include {ROOT / 'benches/level_line.spice'}",
+    "xchannel in out vref vth vtop vp_in iref rst clk rst_n enable frame_end comp above pump",
+    f"+ pump_strobe pump_chain {LATCH} vdda vssa vddd vssd tulpix_channel",
     f'.model tulpix_frame_counter d_cosim simulation="ivlng" sim_args=["{COUNTER}"]',
 ]
 
@@ -36,18 +37,22 @@ CHANNEL = [
 # clock gates, which d_cosim does not draw.
 LOGIC_CHANNEL = [
     f".include {ROOT / 'benches/pump_clock.spice'}",
-    "xanalog in out vref vth vp_in iref rst comp pump vdda vssa vssd tulpix_analog",
-    f"xlogic clk rst_n enable comp frame_end pump pump_strobe {LATCH} vddd vssd tulpix_logic",
+    f".include {ROOT / 'benches/level_line.spice'}",
+    "xanalog in out vref vth vtop vp_in iref rst comp above pump vdda vssa vssd tulpix_analog",
+    f"xlogic clk rst_n enable comp above frame_end pump pump_strobe {LATCH} vddd vssd tulpix_logic",
     "xclock_wire clk vssd tulpix_clock_wire",
 ]
 
 # The analog level with the loads and drive that the sequencer gives it in the channel.
 # `pump` comes from a bench track through a kit inverter, so the track is active low.
-# The comparator drives the D pin of a sampling flop, held in reset with its clock low.
+# The comparator drives the D pin of a sampling flop, held in reset with its clock low, and the
+# level detector the counter pin that it meets in the channel (tt Liberty).
 BLOCK = [
-    "xanalog in out vref vth vp_in iref rst comp pump vdda vssa vssd tulpix_analog",
+    f".include {ROOT / 'benches/level_line.spice'}",
+    "xanalog in out vref vth vtop vp_in iref rst comp above pump vdda vssa vssd tulpix_analog",
     "xdriver pump_b vssd vssd vddd vddd pump sky130_fd_sc_hd__inv_1",
     "xsample vssd comp vssd vssd vssd vddd vddd sample sky130_fd_sc_hd__dfrtp_1",
+    "cabove_pin above vssd 1.7f",
 ]
 
 

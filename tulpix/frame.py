@@ -22,7 +22,8 @@ def measure(pulses):
     gain, package, _ = protocol.CALIBRATION.measure(waves, pulses)
     strobes = protocol.frame_strobes(waves)
     pumps, overflow, overrange = protocol.frame_latch(waves, vdd, strobes)
-    error, counted, injected = protocol.frame_error(waves, pulses, gain, package, pumps)
+    error, counted, injected = protocol.frame_error(waves, pulses, gain, package, pumps,
+                                                     overrange)
     held = count_edges(waves["time"], waves["pump_strobe"], logic_threshold(waves["pump_strobe"]),
                        protocol.CALIBRATION.end, protocol.BASELINE)
     modelled, latched = model.frame(parameters, pulses, bench.environment("DIR"))

@@ -16,14 +16,15 @@ from .sensor import EDGE, PULSE_WIDTH, Pulses
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / name for name in ["pump_ctrl.sv", "frame_counter.sv", "tulpix_logic.sv"]]
 SOURCES += [ROOT / "model" / name for name in [
-    "sensor_model.sv", "csa_model.sv", "comparator_model.sv", "pump_model.sv",
+    "sensor_model.sv", "csa_model.sv", "comparator_model.sv", "level_model.sv", "pump_model.sv",
     "tulpix_model.sv", "pump_clock.sv", "model_run.sv"]]
 KIT_MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 UNITS = {"gain": "fc_per_v", "package": "fc", "baseline": "v", "threshold": "v", "tau": "ns",
          "dump_delay": "ns", "rise_delay": "ns", "fall_delay": "ns", "clip_low": "v",
          "clip_high": "v", "span": "v", "input_resistance": "v_per_ua",
-         "input_capacitance": "ff", "open_loop_gain": "v_per_v", "input_floor": "v"}
-PROBES = dict(bench.BLOCK_PROBES, input="v(in)", reference="v(xanalog.vp)")
+         "input_capacitance": "ff", "open_loop_gain": "v_per_v", "input_floor": "v",
+         "level_threshold": "v", "level_rise_delay": "ns", "level_fall_delay": "ns"}
+PROBES = dict(bench.BLOCK_PROBES, input="v(in)", reference="v(xanalog.vp)", above="v(above)")
 PARAMETERS = list(UNITS)
 
 # block run after the calibration, times from its end
@@ -43,7 +44,13 @@ SAG = (250 * NS, 340 * NS)
 SETTLED = (400 * NS, 445 * NS)
 FLOODED = (1250 * NS, 1450 * NS)
 CLAMPED = (2360 * NS, 2450 * NS)
-LENGTH = 2500 * NS
+# level detector: from a reset, a fast fill to about 0.95 V, then 20 nA up through the
+# threshold and 20 nA back down, slow enough that the detector lags by a few mV either way
+LEVEL_RESET = 2500 * NS
+LEVEL_FILL = (2600 * NS, 180 * NS, 0.2e-6)
+LEVEL_RAMP = (2780 * NS, 1100 * NS, 20e-9)
+LEVEL_BACK = (3880 * NS, 1100 * NS, 20e-9)
+LENGTH = 5000 * NS
 
 
 def block_sequence(start):
@@ -53,18 +60,22 @@ def block_sequence(start):
     tracks["rst"] += [(start, 1), (start + RESET, 0), (start + HIGH_RESET, 1),
                       (start + HIGH_RESET + RESET, 0), (start + LOW_RESET, 1),
                       (start + LOW_RESET + RESET, 0), (start + BURST_RESET, 1),
-                      (start + BURST_RESET + RESET, 0)]
+                      (start + BURST_RESET + RESET, 0), (start + LEVEL_RESET, 1),
+                      (start + LEVEL_RESET + RESET, 0)]
     tracks["pump_b"] += protocol.pump_track([start + time for time in PUMPS])[1:]
     pulses = calibration.pulses()
     pulses.add_current(start + CROSS_START, CROSS_LENGTH, TEST_CURRENT)
     pulses.add_current(start + HIGH_INPUT[0], HIGH_INPUT[1], HIGH_INPUT[2])
     # a burst that takes the input down to where its junctions conduct
     pulses.add(start + BURST[0], PULSE_WIDTH - EDGE, BURST[1])
+    pulses.add_current(start + LEVEL_FILL[0], LEVEL_FILL[1], LEVEL_FILL[2])
+    pulses.add_current(start + LEVEL_RAMP[0], LEVEL_RAMP[1], LEVEL_RAMP[2])
     # a current into the input takes the output down, as a pump does
-    begin = start + LOW_INPUT[0]
-    end = begin + LOW_INPUT[1]
-    points = [(0.0, 0.0), (begin, 0.0), (begin + EDGE, LOW_INPUT[2]), (end, LOW_INPUT[2]),
-              (end + EDGE, 0.0)]
+    points = [(0.0, 0.0)]
+    for begin, length, current in [LOW_INPUT, LEVEL_BACK]:
+        begin += start
+        points += [(begin, 0.0), (begin + EDGE, current), (begin + length, current),
+                   (begin + length + EDGE, 0.0)]
     fall = "ilow 0 in pwl(" + " ".join(f"{time:.6e} {value:.4e}" for time, value in points) + ")"
     return tracks, pulses, fall
 
@@ -111,6 +122,7 @@ def block_parameters(waves, pulses, start):
     if open_loop_gain <= 0 or sag <= 0 or fall_rate <= 0:
         raise MeasurementError("the CSA input does not move as a loop with finite gain does")
 
+    level, level_rise, level_fall = level_parameters(time, out, waves["above"], start)
     high_end = start + HIGH_INPUT[0] + HIGH_INPUT[1]
     low_end = start + LOW_INPUT[0] + LOW_INPUT[1]
     _, high = window(time, out, high_end - PLATEAU, high_end)
@@ -125,15 +137,43 @@ def block_parameters(waves, pulses, start):
         "input_capacitance": HIGH_INPUT[2] / fall_rate * 1e15,
         "open_loop_gain": open_loop_gain,
         "input_floor": settled_input - mean("input", CLAMPED),
+        "level_threshold": level,
+        "level_rise_delay": level_rise / NS,
+        "level_fall_delay": level_fall / NS,
     }
-    for name in ["tau", "rise_delay", "fall_delay"]:
+    for name in ["tau", "rise_delay", "fall_delay", "level_rise_delay", "level_fall_delay"]:
         if not 0.0 < figures[name] < 100.0:
             raise MeasurementError(f"{name} of {figures[name]:g} ns is not a delay of this channel")
     if not 0.0 < figures["input_floor"] < 2.0:
         raise MeasurementError(f"the input fell {figures['input_floor']:g} V under a burst")
-    if not figures["clip_low"] < baseline < threshold < figures["clip_high"]:
-        raise MeasurementError("the clip levels do not enclose the baseline and the threshold")
+    if not figures["clip_low"] < baseline < threshold < level < figures["clip_high"]:
+        raise MeasurementError("the clip levels do not enclose the baseline and both thresholds")
     return figures
+
+
+def level_parameters(time, out, above, start):
+    """Threshold (V) and rising and falling delays (s) of the level detector in the block run.
+
+    The threshold is the mean of the CSA output at the detector's rise on the slow ramp up and
+    at its fall on the ramp down, so the lag of either cancels. The delays run from the output's
+    crossing of that threshold after the burst and after the reset that ends it.
+    """
+    level = logic_threshold(above)
+    rise = first_after(rising_edges(time, above, level), start + LEVEL_RAMP[0],
+                       "detector rise on the slow ramp")
+    fall = first_after(falling_edges(time, above, level), start + LEVEL_BACK[0],
+                       "detector fall on the slow ramp")
+    if rise > start + LEVEL_BACK[0] or fall > start + LENGTH:
+        raise MeasurementError("the level detector did not switch on the slow ramps")
+    threshold = 0.5 * (np.interp(rise, time, out) + np.interp(fall, time, out))
+    burst = first_after(rising_edges(time, out, threshold), start + BURST[0], "burst crossing")
+    rise_delay = first_after(rising_edges(time, above, level), burst,
+                             "detector rise after the burst") - burst
+    reset = first_after(falling_edges(time, out, threshold), start + CLAMPED[1],
+                        "reset crossing")
+    fall_delay = first_after(falling_edges(time, above, level), reset,
+                             "detector fall after the reset") - reset
+    return threshold, rise_delay, fall_delay
 
 
 def run_block(workdir=None):

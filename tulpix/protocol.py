@@ -5,7 +5,7 @@ import numpy as np
 from .measure import (MeasurementError, check_inside, check_linear, count_edges, counted_charge,
                       error_pct, latched_word, logic_threshold, package, residual_gain,
                       rising_edges, settling_time, step, window)
-from .sensor import EDGE, Pulses
+from .sensor import EDGE, PULSE_WIDTH, Pulses
 
 NS = 1e-9
 TEST_CURRENT = 0.2e-6
@@ -126,6 +126,10 @@ LATCH_READ = (FRAME_END + LATCH_PULSE + 5 * NS, FRAME_END + LATCH_PULSE + 10 * N
 COUNT_BITS = [f"count_{bit}" for bit in range(12)]
 FLAGS = ["overflow", "overrange"]
 
+# the CSA's linear output range, as its csa_range rows bound it; a sample outside it is only
+# read in a frame whose overrange flag is set
+SAMPLE_RANGE = (0.48, 1.05)
+
 
 def frame_tracks():
     tracks = CALIBRATION.channel_tracks()
@@ -161,11 +165,36 @@ def frame_strobes(waves):
     return count_edges(waves["time"], waves["pump_strobe"], strobe, BASELINE, FRAME_END)
 
 
-def frame_error(waves, pulses, gain, package_charge, pumps):
-    """Counted against injected charge over the frame, in percent, with its parts."""
+def frame_samples(waves):
+    """CSA output at the baseline and at the end sample."""
+    if "time" not in waves or "out" not in waves:
+        raise MeasurementError("the frame has no CSA output waveform")
     time, out = waves["time"], waves["out"]
-    residual = np.interp(FRAME_END, time, out) - np.interp(BASELINE, time, out)
-    counted = counted_charge(pumps, package_charge, gain, residual)
+    if len(time) < 2 or not time[0] <= BASELINE or not time[-1] >= FRAME_END:
+        raise MeasurementError("the CSA output does not span the baseline and the end sample")
+    return float(np.interp(BASELINE, time, out)), float(np.interp(FRAME_END, time, out))
+
+
+def check_samples(samples, overrange, limits=SAMPLE_RANGE):
+    """Refuse a baseline or end sample outside the CSA's linear range unless the frame is flagged."""
+    if overrange not in (0, 1):
+        raise MeasurementError(f"the overrange flag reads {overrange!r}, not 0 or 1")
+    if len(samples) != 2:
+        raise MeasurementError(f"a frame has a baseline and an end sample, not {len(samples)}")
+    if overrange:
+        return
+    for name, level in zip(["the baseline", "the end sample"], samples):
+        check_inside(level, *limits, f"{name} of a frame without the overrange flag")
+
+
+def frame_error(waves, pulses, gain, package_charge, pumps, overrange):
+    """Counted against injected charge over the frame, in percent, with its parts.
+
+    A sample outside the CSA's linear range is refused unless the latched flag is set.
+    """
+    baseline, end = frame_samples(waves)
+    check_samples((baseline, end), overrange)
+    counted = counted_charge(pumps, package_charge, gain, end - baseline)
     injected = frame_injected(pulses)
     return error_pct(counted, injected), counted, injected
 
@@ -173,6 +202,39 @@ def frame_error(waves, pulses, gain, package_charge, pumps):
 def frame_injected(pulses):
     """Sensor charge between the baseline and the end sample, leakage included."""
     return pulses.charge(BASELINE, FRAME_END) + leakage_charge(BASELINE, FRAME_END)
+
+
+# late burst: a 1 us frame from a reset, with one burst 250 ns before its end sample
+LATE_BASELINE = RESET + 100 * NS
+LATE_END = LATE_BASELINE + 1000 * NS
+LATE_LEAD = 250 * NS
+LATE_READ = (LATE_END + LATCH_PULSE + 5 * NS, LATE_END + LATCH_PULSE + 10 * NS)
+
+
+def late_tracks():
+    return {"rst": [(0.0, 1), (RESET, 0)], "rst_n": [(0.0, 0), (20 * NS, 1)],
+            "enable": [(LATE_BASELINE, 1), (LATE_END - END_GUARD, 0)],
+            "frame_end": [(0.0, 0), (LATE_END, 1), (LATE_END + LATCH_PULSE, 0)]}
+
+
+def late_pulses(charge):
+    pulses = Pulses()
+    pulses.add(LATE_END - LATE_LEAD, PULSE_WIDTH - EDGE, charge)
+    return pulses
+
+
+def late_latch(waves, vdd):
+    """Count and overrange flag latched after the late burst, and the strobes of the frame.
+
+    The latch must hold exactly the frame's strobes, so a counter that never ran is refused.
+    """
+    strobe = logic_threshold(waves["pump_strobe"])
+    strobes = count_edges(waves["time"], waves["pump_strobe"], strobe, LATE_BASELINE, LATE_END)
+    count = latched_word(waves, COUNT_BITS, *LATE_READ, vdd)
+    overrange = latched_word(waves, ["overrange"], *LATE_READ, vdd)
+    if count != strobes:
+        raise MeasurementError(f"the count latch holds {count} after {strobes} pump strobes")
+    return count, overrange
 
 
 # count: ten reference packages at 0.2 uA from a reset baseline, read 200 ns after the input
