@@ -183,9 +183,8 @@ module logic_bench;
         frame(FRAME, SETTLE, pumps, residual, injected);
         check(overrange === 1'b1, "300 fC burst not flagged");
 
-        // a burst near either sample leaves the output out of range there and sets the flag,
-        // though too few pumps follow it for the run rule
-        // Before the baseline the frame settles 400 ns, so each burst lands after the reset.
+        // bursts 60 ns to 300 ns before either sample
+        // Before the baseline the frame settles 400 ns, so that each burst lands after the reset.
         for (real lead = 100.0; lead <= 300.0; lead += 100.0) begin
             burst_frame(150.0, lead, 1'b1, 1000.0, SETTLE);
             burst_frame(216.8, lead, 1'b1, 1000.0, SETTLE);

@@ -1,7 +1,7 @@
 // Pump counter, count latch and overrange flag of the Tulpix channel.
 // The 12-bit saturating counter is cleared when `enable` rises at the baseline sample and then
 // counts pump strobes, and the latch takes the count and both flags on every clock while
-// `frame_end` is high; each sits behind a clock gate of its own. The sticky overrange flag is
+// `frame_end` is high. Each sits behind a clock gate of its own. The sticky overrange flag is
 // set when RUN_LIMIT pumps in a row each start in the first cycle that the sequencer allows (the
 // comparator stayed high through RUN_LIMIT + 1 back-to-back pumps), and when the level detector
 // (`above`) reports the CSA output over its linear range at the baseline edge or at the first
@@ -74,8 +74,8 @@ module frame_counter #(
     end
 
     // count latch
-    // The end sample reaches the flag on the first edge of `frame_end`, so the latch holds it
-    // from the second edge on; `frame_end` must stay high for at least two clock cycles.
+    // The end sample reaches the flag on the first edge of `frame_end` and the latch on the
+    // second, so `frame_end` must stay high for at least two clock cycles.
     always_ff @(posedge latch_clk or negedge rst_n) begin
         if (!rst_n) begin
             count     <= '0;

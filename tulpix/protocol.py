@@ -126,8 +126,7 @@ LATCH_READ = (FRAME_END + LATCH_PULSE + 5 * NS, FRAME_END + LATCH_PULSE + 10 * N
 COUNT_BITS = [f"count_{bit}" for bit in range(12)]
 FLAGS = ["overflow", "overrange"]
 
-# the CSA's linear output range, as its csa_range rows bound it; a sample outside it is only
-# read in a frame whose overrange flag is set
+# CSA linear output range, the limits of its csa_range rows
 SAMPLE_RANGE = (0.48, 1.05)
 
 
@@ -224,7 +223,7 @@ def late_pulses(charge):
 
 
 def late_latch(waves, vdd):
-    """Count and overrange flag latched after the late burst, and the strobes of the frame.
+    """Count and overrange flag latched after the late burst.
 
     The latch must hold exactly the frame's strobes, so a counter that never ran is refused.
     """
