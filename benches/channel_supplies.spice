@@ -16,6 +16,9 @@ cvref vref 0 1p
 vth_source vth_s 0 0.7
 rvth vth_s vth 10k
 cvth vth 0 1p
+vtop_source vtop_s 0 1.025
+rvtop vtop_s vtop 10k
+cvtop vtop 0 1p
 vp_source vp_s 0 1.3
 rvp vp_s vp_in 10k
 cvp vp_in 0 1p

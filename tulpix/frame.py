@@ -29,7 +29,8 @@ def measure(pulses):
     gain, package = parameters["gain"] * 1e-15, parameters["package"] * 1e-15
     strobes = protocol.frame_strobes(waves)
     pumps, overflow, overrange = protocol.frame_latch(waves, vdd, strobes)
-    error, counted, injected = protocol.frame_error(waves, pulses, gain, package, pumps)
+    error, counted, injected = protocol.frame_error(waves, pulses, gain, package, pumps,
+                                                     overrange)
     modelled, latched = model.frame(parameters, pulses, bench.environment("DIR"))
 
     return {
