@@ -4,9 +4,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 from . import bench, model, protocol
 
-# A count and a residual need less than the calibration's package: at 2e-4 a channel deck
-# took 20% less CPU.
-FRAME_RELTOL = 2e-4
+# A count and a residual need less than the calibration's package. Against 1e-4, a channel
+# deck at 2e-4 took 20% less CPU, and the tt frames at 0.2 and 0.6 uA counted within 0.04% of
+# their charge at 2e-4 when run at 3e-4.
+FRAME_RELTOL = 3e-4
 
 
 def measure(pulses):
