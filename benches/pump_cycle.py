@@ -28,7 +28,10 @@ def block_levels():
 def measure():
     gain, package, baseline, threshold, linear, cpu_levels = block_levels()
     pulses = protocol.cycle_pulses(gain, baseline, threshold)
-    waves, cpu = bench.run("pump_cycle", protocol.cycle_tracks(), pulses, protocol.CYCLE_END)
+    # The settled band is 2 mV wide, so 2e-4 keeps the crossing of its edge well inside a
+    # time step, and saves a fifth of the run.
+    waves, cpu = bench.run("pump_cycle", protocol.cycle_tracks(), pulses, protocol.CYCLE_END,
+                           reltol=2e-4)
     cycles, after = protocol.pump_cycles(waves, pulses, 0.01 * package / gain, linear)
     return {
         "cycle_ns": worst(cycles) * 1e9,
