@@ -10,7 +10,7 @@ dumps one precharged MIM capacitor into the CSA input. The output then falls by 
 count times the package plus the residual, which is read as the change of the CSA output
 between the baseline sample and the end sample. The count sets the range, so the feedback
 capacitor can stay small (about 105 fF) and the residual resolves a 20 keV photon (0.73 fC)
-with 0.09 fC of noise.
+with {NOISE_SHORT} fC of noise, supply noise included.
 
 The channel sustains 0.2 uA of mean input current, a mean pump rate of 10 MHz, and counts
 that to within 1% over a 5 us frame at every corner. The CSA absorbs the Poisson bursts in
@@ -52,9 +52,13 @@ package within about 20 ns.
 The sequencer samples the comparator on the falling edge of the 100 MHz pump clock, and its
 pump flop is the second synchroniser stage on the rising edge. `pump` is therefore a
 glitch-free flop output 5 ns to 15 ns after the comparator edge. A pump lasts three clock
-cycles. The precharge then takes two more, so pumps are at least 50 ns apart. The pump cycle,
-from the threshold crossing to the output settled within 1% of a package, is 62.9 ns at
-worst at the slow corner.
+cycles. The precharge then takes two more, so pumps are at least 50 ns apart. The pump flop
+and its sequence take the clock through a clock gate (sky130_fd_sc_hd__dlclkp_1) only while
+the first stage holds a high comparator or a pump and its idle cycles are in progress. The
+first stage keeps the free clock, because its input is the asynchronous comparator, and a
+clock gate's latch must only see a synchronised enable. The pump cycle, from the threshold
+crossing to the output settled within 1% of a package, is {PUMP_CYCLE} ns at worst at the
+slow corner.
 
 .. image:: pump_cycle.png
 
@@ -69,9 +73,35 @@ and delivers C_X (V_P - V_in), 20 fC at tt. When `pump` falls, the dump switch o
 and its half-size dummy takes back its channel charge. Then the precharge switch recharges
 C_X from the buffer. vref, the CSA's reference input, carries no current.
 
-The package is calibrated once per chip, not per pixel and not trimmed. It moves with the
-MIM corner (19.9 fC at tt, 22.6 fC at ss_cold, 17.4 fC at ff_hot) and spreads by 0.61%
-(one sigma) from pixel to pixel.
+The package is not trimmed. It moves with the MIM corner ({PKG_TT} fC at tt, {PKG_SS} fC at
+ss_cold, {PKG_FF} fC at ff_hot) and spreads by {SIGMA_RAW} (one sigma, tt) from pixel to
+pixel, mostly through the CSA's input offset (about 4.4 mV sigma over the 0.7 V span). That
+spread is too large for one calibration per chip: a pixel three sigma out would count
+{THREE_SIGMA_RAW} off at 0.2 uA. Each pixel is therefore calibrated through its own
+test-charge injector (see Calibration).
+
+Calibration
+-----------
+
+The injector is a 3.2 um cap_mim_m3_1 from the global test line `test` to the CSA input, the
+same plate as C_X. The line rests at 1.4 V and steps down, so that it brings the sensor's
+sign of charge. With pumping held off, a 0.35 V step moves the output by Q_inj / G. After a
+reset, a 0.7 V step takes the output over the threshold and draws one pump, so its settled
+step is (2 Q_inj - Q_pkg) / G. Each pixel thus measures its gain and its package in units of
+one injector charge Q_inj for the whole chip:
+
+``G = Q_inj / step_gain``  and  ``Q_pkg = Q_inj (2 - step_pump / step_gain)``
+
+Q_inj itself is taken once per chip against a known charge (the benches use the mismatch-free
+pixel of the corner). The CSA's offset, the buffer's offset and C_X's mismatch then drop out,
+and what is left is the injector's own mismatch and the pixel-to-pixel difference of the two
+injections' dynamics. Over 30 fixed-seed mismatch samples the calibrated package spreads by
+{SIGMA_CAL_TT} at tt, and by {SIGMA_CAL_SS} and {SIGMA_CAL_FF} at ss_cold and ff_hot (10
+samples each; package bench, extracted). With the worst error of the rated frames
+({WORST_RATE}) the worst pixel at three sigma counts within {WORST_PIXEL} at 0.2 uA. Without
+the injector, with the package and gain of the corner's mismatch-free pixel for every pixel,
+the ten mismatch samples of ten_packages count {TEN_CHIP} at worst (ss_cold), and
+{TEN_PIXEL} with their own injector calibration.
 
 Ports
 -----
@@ -111,6 +141,14 @@ Ports
      - input
      - 1.8 V logic
      - CSA reset, a global track, 50 ns at the frame start
+   * - test
+     - input
+     - 1.4 V at rest, falling steps of 0.35 V and 0.7 V
+     - global test line of the test-charge injector (20 fC a volt)
+   * - vtop
+     - input
+     - 1.025 V
+     - threshold of the level detector, a global line like vth; no current
    * - clk
      - input
      - 1.8 V logic, 100 MHz
@@ -138,7 +176,8 @@ Ports
    * - overrange
      - output
      - 1.8 V logic
-     - latched: six pumps ran back-to-back with the comparator high (see below)
+     - latched: six pumps ran back-to-back with the comparator high, or the CSA output was
+       above the level detector's threshold at the baseline or the end sample (see below)
    * - pump_strobe
      - output
      - 1.8 V logic
@@ -161,17 +200,20 @@ Operating conditions
    * - quantity
      - value
    * - supply (vdda and vddd together)
-     - 1.62 V to 1.98 V
+     - 1.62 V to 1.98 V, each through 5 Ohm of grid with no decoupling outside the pixel;
+       vssd 1 Ohm from vssa; 20 nV/√Hz of white noise on each in the noise estimate
    * - temperature
      - -20 C to 70 C
    * - sensor
      - 200 fF, 1 nA leakage, plus 250 fF of bump, pad and routing
-   * - vref, vth, vp_in
-     - 0.6 V, 0.7 V, 1.3 V, each through 10 kOhm and 1 pF
+   * - vref, vth, vtop, vp_in
+     - 0.6 V, 0.7 V, 1.025 V, 1.3 V, each through 10 kOhm and 1 pF
+   * - test
+     - 1.4 V at rest through 1 kOhm
    * - iref
      - 5 uA
    * - pump clock
-     - 100 MHz
+     - 100 MHz, 0.5 ns edges, through 50 Ohm
    * - frame
      - 50 ns reset, baseline sample 100 ns after release, 5 us, end sample
    * - rated input
@@ -181,10 +223,10 @@ Results
 -------
 
 Every figure below comes from one `.ci/run` on a clean clone (`signoff run
-signoff/tulpix.toml`), unless its row says otherwise. "Extracted" means the CSA, the
-comparator and the pump as extracted from their layouts (capacitance only) with the reference
-buffer and the bias block on their schematics and their estimated wire loads. The worst of
-the conditions listed is given, with where it falls.
+signoff/tulpix.toml`), unless its row says otherwise. "Extracted" means every analog leaf
+(CSA, comparator, pump, reference buffer, bias block, test-charge injector and level
+detector) as extracted from its layout, capacitance only. The worst of the conditions listed
+is given, with where it falls.
 
 .. list-table::
    :header-rows: 1
@@ -196,57 +238,87 @@ the conditions listed is given, with where it falls.
      - source
    * - counted against injected charge, 0.02 to 0.2 uA
      - 2%
-     - 0.81% (tt, 0.2 uA); 0.82% at ss_cold and 70 C
+     - {COUNTED}
      - frame at tt (27 C), ss_cold (-20 C), ff_hot (70 C), and ss_cold at 70 C
+     - extracted
+   * - overrange flag in the rated frames
+     - never
+     - {FLAG_RATED}
+     - frame, every corner, 0.02, 0.1 and 0.2 uA
+     - extracted
+   * - overrange flag, 216.8 fC burst 250 ns before the end sample
+     - set
+     - {FLAG_LATE}
+     - late_burst, every corner
      - extracted
    * - ten packages at 1.62 V, slow corner
      - 1 package
-     - 0.061 packages in each of 10 mismatch samples
+     - {TEN_COUNT}
      - ten_packages, ss_cold, -20 C
+     - extracted
+   * - counted charge of each of those samples, chip's package and gain; own injector
+     - 2%; 2%
+     - {TEN_CHIP}; {TEN_PIXEL}
+     - ten_packages, ss_cold, 10 mismatch samples
      - extracted
    * - package
      - 16 to 24.5 fC
-     - 19.86 fC (tt), 22.58 fC (ss_cold), 17.43 fC (ff_hot)
+     - {PKG_TT} fC (tt), {PKG_SS} fC (ss_cold), {PKG_FF} fC (ff_hot)
      - package, each corner at its temperature
      - extracted
-   * - package spread (sigma over mean)
+   * - package spread (sigma over mean), raw
      - 1.5% (stretch 0.5%)
-     - 0.61%, stretch missed
+     - {SIGMA_RAW}, stretch missed
      - package, tt, 30 mismatch samples
      - extracted
-   * - CSA residual noise
+   * - package spread after the injector calibration
+     - 0.35%
+     - {SIGMA_CAL_TT} (tt, 30 samples), {SIGMA_CAL_SS} (ss_cold), {SIGMA_CAL_FF} (ff_hot, 10 samples each)
+     - package
+     - extracted
+   * - CSA residual noise, 20 nV/√Hz on vdda and vddd
      - 0.1 fC
-     - 0.090 fC (ff_hot); 0.094 fC at ss_cold and 70 C
+     - {NOISE}
      - noise, every corner, and each at -20 C and 70 C
-     - extracted CSA, .noise
+     - extracted, .noise
+   * - supply gain to the CSA output, 10 kHz to 30 MHz
+     - 0.25 V/V
+     - {SUPPLY_GAIN}
+     - supply_gain, every corner at -20 C and 70 C
+     - extracted
    * - pump cycle, crossing to 1% of a package
      - 80 ns (stretch 65 ns)
-     - 62.9 ns at 70 C, 60.2 ns at -20 C, stretch met
+     - {PUMP_CYCLE_ROW}
      - pump_cycle, ss_cold, 1.62 V
      - extracted
    * - channel power, no input
      - 200 uW
-     - 178.6 uW (166.0 uW analog, 12.6 uW logic)
+     - {POWER}
      - power, tt, 1.8 V, 27 C, every logic cell in transistors
      - extracted
    * - CSA loop phase margin
      - 60 deg
-     - 70.5 deg (tt, -20 C); 66.5 deg in reset (ff_hot, -20 C)
+     - {CSA_PM}
      - csa_loop, every corner at -20 C and 70 C
      - extracted
    * - reference buffer phase margin
      - 60 deg
-     - 69.8 deg (ff_hot, 70 C)
+     - {REFBUF_PM}
      - refbuf_loop, every corner at -20 C and 70 C
-     - schematic
+     - extracted
    * - CSA linear output range
      - below 0.48 V to above 1.05 V
-     - 0.441 V to 1.108 V (ss_cold, 70 C)
+     - {RANGE}
      - csa_tb, every corner at -20 C and 70 C
+     - extracted
+   * - level detector threshold, current, delay
+     - 1.0 V to 1.05 V, 1 uA, 30 ns
+     - {LEVEL}
+     - level_tb, every corner at -20 C, 27 C and 70 C; 30 mismatch samples at tt
      - extracted
    * - model against transistors, counted charge
      - 1%
-     - 0.51% (ff_hot, 0.02 uA); 0.25% at tt, 0.2 uA; 0.27% at ff_hot, 0.6 uA
+     - {AGREEMENT}
      - frame at 0.02, 0.2 and 0.6 uA, each corner
      - model and extracted
    * - logic bench failures, unknown outputs after reset
@@ -256,9 +328,14 @@ the conditions listed is given, with where it falls.
      - RTL around the model
    * - routed logic: violations, setup and hold slack with a 5% derate
      - 0, no negative slack
-     - 0 violations; setup 1.23 ns slow, 1.09 ns fast; hold 0.65 ns slow, 0.20 ns fast
+     - {FLOW}
      - flow, sky130hd ss_100C_1v60 and ff_n40C_1v95
      - routed layout
+
+The records below (Counting over rate, Bursts and overload) and their transistor points were
+made by `make records` before this release's changes to the supplies, the clock, the
+calibration and the flag, and were not run again. Their figures stand for the earlier
+channel and are kept as they were.
 
 Counting over rate
 ------------------
@@ -389,21 +466,24 @@ each firing, so the range is set by the count. Five things differ.
   saturates, its input falls by hundreds of millivolts, each package grows with it (to about
   twice its size when the input reaches its floor), and the count reads low. Tulpix is therefore rated only while the CSA holds its virtual
   ground, and it sets an overrange flag when it does not.
-* **An overrange flag.** The flag is a rule in the logic, so it costs no analog current.
-  The sequencer marks a pump that starts in the first clock cycle allowed after the previous
-  one (`pump_chain`), which happens only when the comparator stayed high through the pump.
-  Five such pumps in a row, six back-to-back pumps in all, set the flag for the rest of the
-  frame. Every frame at 0.5 uA and 0.6 uA sets it, and so does a single burst of about six
-  packages or more. A smaller burst from about 50 fC up takes the output above its linear
-  range without setting the flag, but the model counts it to within 0.2% (0.5% at ff_hot,
-  see Bursts and overload). Poisson frames at the rated 0.2 uA never set it in the records
-  (see Counting over rate).
+* **An overrange flag.** The flag has two sources. A rule in the logic sets it when five
+  pumps in a row each start in the first clock cycle allowed after the previous one
+  (`pump_chain`), six back-to-back pumps in all, which happens only when the comparator stayed
+  high through them. A level detector (a small comparator of {LEVEL_CURRENT} on the CSA
+  output against the global line `vtop` at 1.025 V) sets it when the output is above the top
+  of its linear range at the baseline sample or the end sample, so a burst in the last few
+  hundred nanoseconds of a frame, or just before its baseline, is flagged too (late_burst,
+  every corner). The frame measurement refuses a sample outside 0.48 V to 1.05 V unless the
+  flag is set. The rated frames of the counted-charge rows leave it clear at every corner.
+  In 1,000 model frames at 0.2 uA and ff_hot, one had a Poisson cluster between the reset's
+  release and the baseline that took the baseline to 1.055 V, and was flagged.
 * **A sampling sequencer.** XIDer's pump logic gates its clock track with the comparator
   and the pump enable, and the clock's high time sets the package (thesis, section 6.2.3). A
   sky130_fd_sc_hd flop costs 41 fJ a cycle, so Tulpix samples the comparator with one flop
   on a 100 MHz clock and runs a fixed three-cycle pump, and the counter and its latch sit
-  behind clock gates (sky130_fd_sc_hd__dlclkp) that open only for a pump or a frame edge.
-  All the logic draws 12.6 uW (power bench, tt).
+  behind clock gates (sky130_fd_sc_hd__dlclkp) that open only for a pump or a frame edge, as
+  does the sequencer apart from its first stage. All the logic draws {LOGIC_POWER} uW and the
+  pixel's clock load {CLOCK_POWER} uW (power bench, tt).
 * **A 20 fC package.** SKY130 devices are slower, so the pump cycle is 50 ns at least and
   about 60 ns with its settling. A 20 fC package (XIDer's coarse package is about 8.7 fC)
   then carries the rated 0.2 uA at a mean pump rate of 10 MHz.
@@ -520,11 +600,14 @@ Noise
 The residual is the difference of two samples of the CSA output 5 us apart, so the CSA's
 output noise from .noise is weighted by 4 sin²(pi f 5 us) and integrated up to the
 comparator's unity-gain frequency at its trip point. With 450 fF on the input (sensor, bump,
-pad and routing), the bias block in place and vref through 10 kOhm and 1 pF, that gives
-0.090 fC rms at worst over the three corners and 0.094 fC at ss_cold and 70 C (noise bench,
-extracted CSA, schematic bias). ngspice has no periodic noise analysis and its devices are
-silent in a transient, so this is an estimate from .noise of the CSA at rest. It does not
-hold the noise of the clocked parts.
+pad and routing), the injector on its test line, the bias block in place, vref through
+10 kOhm and 1 pF, and 20 nV/√Hz of white noise on vdda and on vddd, each through 5 Ohm of
+grid, that gives {NOISE} (noise bench, extracted). Its vref decoupling returns to vssa, so
+the supplies reach the output with a gain of at most {SUPPLY_GAIN_SHORT} (supply_gain bench),
+and their noise adds only a few hundredths of a femtocoulomb. With the old decoupling on
+vdda the same supply noise took the tt figure to 0.107 fC. ngspice has no periodic noise
+analysis and its devices are silent in a transient, so this is an estimate from .noise of
+the CSA at rest. It does not hold the noise of the clocked parts.
 
 Two kT/C terms are not in that figure.
 
@@ -557,10 +640,10 @@ together (rtl/tulpix_logic.sv), 107 cells in all (1320 um² of cell area).
      - falling edge of clk
      - first synchroniser stage of `comp`
    * - pump, count[1:0]
-     - rising edge of clk
+     - clk through the pump gate, open while `sample`, `pump` or `count` is set
      - three cycles of pump, a precharge cycle, then idle; count 1 marks the first idle cycle
    * - pump_strobe, pump_chain
-     - rising edge of clk
+     - clk through the pump gate
      - one cycle at the start of each pump; pump_chain if it started in the first idle cycle
    * - armed, total[11:0], run[2:0], over
      - clk through the count gate, open while `pump_strobe` is high or `enable` differs from
@@ -571,8 +654,8 @@ together (rtl/tulpix_logic.sv), 107 cells in all (1320 um² of cell area).
      - clk through the latch gate, open while `frame_end` is high
      - the frame's count, `total` at 4095, and the flag
 
-The sequencer runs on the free-running clock (six flops), so it stays in kit cells in every
-channel bench. The counter and latch only clock on a pump or a frame edge. In the frame
+Only the sequencer's first stage runs on the free-running clock. The sequencer sits between
+the comparator and the pump, so it stays in kit cells in every channel bench. The counter and latch only clock on a pump or a frame edge. In the frame
 benches they run as the synthesised netlist in Icarus through ngspice's d_cosim, and the
 frame reads its count from the latch. In the power bench every cell is in transistors,
 because Icarus draws no supply current.
@@ -589,11 +672,15 @@ block on sky130hd (flow/), with the slow and fast Liberty corners and a 5% derat
 Layout
 ------
 
-The CSA (with its amplifier `csa_ota` drawn as a cell of its own), the comparator and the
-pump are drawn by one Magic script each (layout/), with their MIM capacitors. Each passes
-DRC and LVS in its own configuration, and every figure marked extracted above simulates
-their extracted netlists. The reference buffer and the bias block are still schematics. The
-pictures are drawn by `make pictures`.
+Every analog leaf is drawn by one Magic script (layout/): the CSA (with its amplifier
+`csa_ota` as a cell of its own), the comparator, the pump, the reference buffer (with its
+amplifier `refbuf_amp`), the bias block, the test-charge injector and the level detector.
+Each passes DRC and LVS in its own configuration with one row on its extracted netlist, and
+every figure marked extracted above simulates their extracted netlists. The CSA's reset
+switch and the pump's dump switch, both on the CSA input, sit in p+ guard rings on vssa. The
+reference buffer's input pair is interdigitated A B B A with dummies, its mirror B A A B,
+and its 2 pF Miller and 0.8 pF output MIMs lie over the transistors. The bias mirror is one
+row of 13 unit fingers with a dummy at each end. The pictures are drawn by `make pictures`.
 
 .. list-table::
    :header-rows: 1
@@ -602,17 +689,37 @@ pictures are drawn by `make pictures`.
      - area
      - wiring capacitance
    * - csa (with csa_ota)
-     - 6698 um²
-     - 459 fF
+     - 6432 um²
+     - 378 fF
    * - comparator
      - 386 um²
      - 46 fF
    * - pump
      - 862 um²
-     - 84 fF
+     - 85 fF
+   * - refbuf (with refbuf_amp)
+     - 1904 um²
+     - 344 fF
+   * - bias
+     - 289 um²
+     - 29 fF
+   * - injector
+     - 18 um²
+     - 2.6 fF
+   * - level
+     - {LEVEL_AREA} um²
+     - {LEVEL_WIRING} fF
 
 .. image:: csa_layout.png
 
 .. image:: comparator_layout.png
 
 .. image:: pump_layout.png
+
+.. image:: refbuf_layout.png
+
+.. image:: bias_layout.png
+
+.. image:: injector_layout.png
+
+.. image:: level_layout.png

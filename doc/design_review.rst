@@ -274,6 +274,111 @@ pump, with the reference buffer and the bias block on their schematics.
        Departures).
      - package bench; package_nominal and package_sigma rows.
 
+Findings on release 1 and on the release-2 plan
+-----------------------------------------------
+
+Release 1 was reviewed from a clean clone, its runs and its datasheet (R28 to R34), and the
+plan for release 2 was read with hand calculations on the kit's models (R35 to R40). R29,
+R35, R36, R38 and R39 concern the residual ADC and continuous frames, which are not built
+yet, so nothing covers them so far. Figures below come from the run named in the last
+column, with every analog leaf extracted unless it says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R28
+     - vref was decoupled by a PMOS gate capacitor on vdda, so above about 2.5 MHz it
+       followed vdda, with a vdda-to-output gain of up to 3.9. With 20 nV/√Hz on vdda the
+       noise rose from 0.090 fC to 0.110 fC, and no bench fed the pixel from a grid.
+     - serious
+     - vref's decoupling is a PMOS in accumulation with source, drain, body and well on vssa
+       (5.5 pF to 5.7 pF at every corner, against 2.5 pF to 4.6 pF before), and the reset
+       load moved to vssa too. The channel benches take vdda and vddd through 5 Ohm with no
+       bench decoupling and vssd 1 Ohm from vssa. The noise bench puts 20 nV/√Hz on vdda
+       and vddd. The CSA's reset switch and the pump's dump switch sit in p+ guard rings.
+     - csa_noise and csa_noise_temperature with supply noise; supply_gain_vdda,
+       supply_gain_vddd and supply_gain_vssd (benches/supply_gain.sp) at every corner and
+       both temperature ends.
+   * - R29
+     - A continuous boundary that raises `enable` with `frame_end` latches the cleared
+       counter.
+     - moderate
+     - Not built yet: it comes with continuous frames.
+     - Nothing yet.
+   * - R30
+     - The overrange flag could not see a burst in the last 300 ns before the end sample or
+       just before the baseline, and the frame measurement accepted samples outside the
+       linear range.
+     - serious
+     - A level detector (xschem/level.sch, under 1 uA) compares the CSA output with a global
+       line at 1.025 V, and the logic sets the flag when it is high at the baseline edge or
+       at the first edge of `frame_end`. The run rule stays. The frame measurement refuses
+       a sample outside 0.48 V to 1.05 V unless the flag is set.
+     - flag_late_burst (late_burst, 216.8 fC 250 ns before the end sample, every corner);
+       flag_rated_frames (every rated frame); the level_* rows on level_tb; the burst cases
+       before the end sample and before the baseline in benches/logic_bench.sv; the sample
+       tests in tests/test_measure.py.
+   * - R31
+     - The counted-charge rows calibrated each pixel on itself, while the datasheet promised
+       one calibration per chip: 0.8% + 3 x 0.61% = 2.6%.
+     - serious
+     - A test-charge injector (a 3.2 um MIM from a global test line to the CSA input) gives
+       each pixel its gain and package in units of one chip-wide injector charge. The
+       calibrated package spreads by {SIGMA_CAL_TT} where the raw package spreads by {SIGMA_RAW},
+       so the worst rate error plus three sigma is {WORST_PIXEL}. ten_packages prints each
+       sample's counted-charge error with the chip's package and gain and with its own
+       injector calibration.
+     - calibrated_package_sigma (package bench, 30 samples at every corner);
+       ten_packages_chip_charge and ten_packages_pixel_charge; signoff/injector.toml.
+   * - R32
+     - The sign-off failed on a loaded machine: the 0.6 uA frames ran into their 15-minute
+       time-out.
+     - serious
+     - The sensor's photons reach the transient through a table source that sets no
+       breakpoints, the frame deck holds the frame alone (the calibration comes from the
+       block run beside it, and the channel waits in reset with its clock stopped), the
+       sequencer's flops are clock-gated, the frame's transient runs at reltol 2e-4, and
+       the column clock has 0.5 ns edges.
+     - The CPU table below, measured in a whole `.ci/run` that loads every core.
+   * - R33
+     - csa_loop's rebuilt network had a rebuild error of 4.8% to 6.3% with no limit.
+     - minor
+     - The rebuild error of both loops is a row of at most 8%, where the phase margin moves
+       by under 2 degrees.
+     - csa_loop_rebuild and csa_reset_loop_rebuild.
+   * - R34
+     - baseline_hold could not fail, because `enable` is low through its whole window.
+     - minor
+     - Removed. The sequencer's refusal to start a pump while `enable` is low is checked by
+       tests/rtl/pump_ctrl_tb.sv and the logic bench, and the frame now holds no calibration
+       before its baseline.
+     - tests/rtl/pump_ctrl_tb.sv; logic_bench.
+   * - R35, R36, R38, R39
+     - The ADC's sampling, DAC matching, the continuous boundary decks and the digital
+       residual's noise budget.
+     - serious, moderate
+     - Not built yet: they come with the residual ADC and continuous frames.
+     - Nothing yet.
+   * - R37
+     - Mid-rate calibration or a faster buffer alone cannot close 2% with a 0.61% spread.
+     - serious
+     - The per-pixel calibration of R31 removes the CSA offset from the spread.
+     - calibrated_package_sigma.
+   * - R40
+     - The power bench did not count the pixel's clock load (about 11 uW).
+     - moderate
+     - The power bench counts the charge that leaves the clock source, as the column's
+       driver would draw it, and the pump flop and its sequence take the clock through a
+       clock gate only while the first stage holds a high comparator or a pump is in
+       progress. The first stage keeps the free clock, because its input is asynchronous.
+     - channel_power (clock_power_uw); tests/rtl/pump_ctrl_tb.sv.
+
 Crossed corners
 ---------------
 

@@ -465,3 +465,71 @@ Flow stuck in detailed routing
    With the stock 1 um core margin, the pins on the right edge broke the metal3 spacing to
    the vias of the outer metal4 power stripe, and detailed routing took 8 minutes (17 CPU
    minutes) to clear them. A 4 um core margin removed the conflict.
+
+Matrix supplies and calibration
+-------------------------------
+
+Supply noise through the vref decoupling
+   With 20 nV/√Hz on vdda and vddd in the noise bench, csa_noise read 0.1065 fC at tt and
+   0.111 fC at tt and 70 C (noise, schematic reference buffer and bias block), because
+   vref's 5 pF of PMOS gate capacitance sat on vdda. The old capacitor also gave only
+   2.46 pF at ss_cold. It is now a PMOS in accumulation on vssa. The kit's accumulation
+   varactor (cap_var_lvt) was tried first, but every instance of it fails Magic's licon.16
+   rule on its own gate, so it cannot pass the drawn block's DRC.
+
+A noise resistor that follows the temperature is silent
+   The first supply-noise source was a resistor whose value followed the bench
+   temperature through `temper`. ngspice turns such a resistor into a behavioural element
+   with no noise, so the first noise run showed no supply noise at all (0.084 fC at tt). The
+   resistor is now 24.13 kOhm held at 27 C with its own `temp`, which gives 20 nV/√Hz at
+   every bench temperature.
+
+Clock power returned by an ideal source
+   The first clock figure took the mean product of the clock source's voltage and current
+   and read 0.44 uW, because a ramp through 50 Ohm gives back on the falling edge almost
+   all the charge it gave on the rising edge. A CMOS clock driver draws that charge from its
+   supply and dumps it to ground, so the power bench now counts the charge that leaves the
+   source times the supply (10.7 uW at tt, power, schematic reference buffer and bias).
+
+Injector steps of the wrong sign and size
+   A rising step of the test line put positive charge on the CSA input and moved the
+   output down, so the line now rests at 1.4 V and falls. A pump step three times the
+   gain step (1.05 V) took the output to 0.836 V before the pump, over the calibration's
+   0.8 V window, so the pump step is twice the 0.35 V gain step.
+
+Reset load and vref decoupling short of their value
+   The old vref decoupling, two 18 um x 18 um PMOS on vdda, gave 4.13 pF at tt and only
+   2.46 pF at ss_cold at 0.6 V (sizing runs at 100 kHz, schematic devices). The PMOS in
+   accumulation on vssa that replaces it (W=224, L=3.3, four fingers) gives 5.50 pF to
+   5.70 pF at every corner and temperature end. The reset load moved to vssa the same way
+   (0.60 pF to 0.63 pF). Magic's varactor generator drew a separate well for each finger, and
+   xschem's cap_var_lvt symbol writes both VM= and m=, so VM=2 simulated four times the
+   capacitance; neither matters since the varactor was dropped.
+
+Guard rings against the MIM keep-out
+   Moving the pump's precharge switch left to make room for the ring around the dump switch
+   broke the MIM keep-out for other metal3 (capm.11 in Magic, capm.2b_a in KLayout). The dump
+   switch and its dummy moved right by 0.45 um instead. The reset load's well taps lacked
+   0.18 um of n-well around them (diff/tap.10), and the well was grown.
+
+Resistor marker lost on a second write
+   Magic dropped the rpm layer of the buffer's poly resistor on the second `gds write` of a
+   cell in one session, so RZ extracted as a generic poly resistor and LVS failed.
+   layout/refbuf.tcl now writes the amplifier, clears memory and reads it back from its GDS
+   before it builds the buffer around it.
+
+Buffer and bias block against the kit's rules
+   CD first sat too close to unrelated metal3 (capm.11, capm.2b_a), the input pair's tail
+   strap missed two stripes so a dummy was not dropped in LVS, a 56 um bias row with taps
+   only at its ends broke the latch-up distance rule (LU.2), and single-via metal3 tracks
+   were under the minimum area. CD and the nz via stack moved, the strap was extended, a
+   substrate tap now runs along the whole bias row and doubles as its vssa strap, and the
+   tracks run to the block's edge.
+
+Level detector loading the CSA
+   The first detector pair (4 um² a device) with an estimated 5 fF of wire slowed the CSA's
+   loop from 5.25 ns to 5.70 ns (model block run, tt). A 2 um² pair placed beside the
+   comparator, with 2 fF of wire, gives 5.38 ns. A regular-threshold PMOS mirror needed
+   1.2 V of gate drive at ss and -20 C, which put the pair in triode and gave a negative fall
+   delay; the mirror is low-threshold now. The model's detector delay first missed a reset
+   crossing that fell on the reset instant, which its synthetic test found.

@@ -14,25 +14,32 @@ front end of XIDer to SKY130 (the XIDer readout ASIC thesis, sections 5.3.2 and 
           vref            vth                   clk  enable  rst_n
            |               |                     |     |      |
  sensor ---+--[ csa ]--out--+--[ comparator ]--comp--[ pump_ctrl ]--pump_strobe-->
- 200 fF    |    |                                    |
- 1 nA      |   rst                                  pump
+ 200 fF    |    |           |                        |
+ 1 nA      |   rst          +--[ level ]--above--> frame_counter (overrange)
+           |                       |                 |
+  test --[ injector ]             vtop              pump
            |                                         |
            +-----------------------------in------[ pump ]--vp--[ refbuf ]-- vp_in
                                                                   |
                                 iref --[ bias ]-- ib_csa, ib_cmp, ib_buf
 ```
 
-The channel exists in transistors, and its core is drawn. The five analog leaves are xschem
-schematics, the logic (pump sequencer, counter and count latch) is SystemVerilog synthesised
-to sky130_fd_sc_hd, and the two levels above them are hand-written SPICE. The analog level
-(`tulpix_analog`) holds the five leaves and the estimated wire loads of the nets that no
-drawn block owns, and the channel (`tulpix_channel`) adds the logic to it, so the block
-decks and the channel benches simulate one netlist. The sequencer, which sits between the
-comparator and the pump, is always simulated as the kit's cell netlists; the counter and
-latch run in Icarus in the channel benches and in transistors in the power bench. The CSA
-(as its amplifier `csa_ota` and the block around it), the comparator and the pump are drawn
-by one Magic script each in layout/, and every bench simulates their extracted netlists
-(capacitance only). The reference buffer and the bias block are still schematics.
+The channel exists in transistors, and every analog leaf is drawn. The seven analog leaves
+(CSA, comparator, pump, reference buffer, bias block, test-charge injector and level
+detector) are xschem schematics, each drawn by one Magic script in layout/ and simulated in
+every bench as its extracted netlist (capacitance only). The logic (pump sequencer, counter
+and count latch) is SystemVerilog synthesised to sky130_fd_sc_hd, and the two levels above
+them are hand-written SPICE. The analog level (`tulpix_analog`) holds the leaves, and the
+channel (`tulpix_channel`) adds the logic to it, so the block decks and the channel benches
+simulate one netlist. The sequencer, which sits between the comparator and the pump, is
+always simulated as the kit's cell netlists; the counter and latch run in Icarus in the
+channel benches and in transistors in the power bench.
+
+The pixel is built to hold in a matrix: its supplies come through a grid with no decoupling
+outside the pixel, every reference capacitor returns to the rail that its block measures
+against, the chip is calibrated pixel by pixel through the injector against one chip-wide
+injector charge, and the overrange flag also sees a CSA output over its linear range at
+either sample of a frame.
 
 ## Results
 
@@ -99,20 +106,22 @@ that are not built yet, are listed in `signoff/pending` with their reasons.
 
 | block | file | ports | content |
 |---|---|---|---|
-| `csa` | xschem/csa.sch, csa_ota.sch; layout/csa.tcl, csa_ota.tcl | in out vref rst ibias vdda vssa | folded-cascode OTA with a low-threshold PMOS pair and degenerated folding sinks, a filtered mirror bias, C_f (cap_mim_m3_1, about 105 fF drawn), a load MIM, reset switch with its dummy and a reset-only load, vref decoupling |
+| `csa` | xschem/csa.sch, csa_ota.sch; layout/csa.tcl, csa_ota.tcl | in out vref rst ibias vdda vssa | folded-cascode OTA with a low-threshold PMOS pair and degenerated folding sinks, a filtered mirror bias, C_f (cap_mim_m3_1, about 105 fF drawn), a load MIM, reset switch with its dummy in a guard ring and a reset-only load, vref decoupling on vssa (a PMOS in accumulation) |
 | `comparator` | xschem/comparator.sch; layout/comparator.tcl | inp inn out ibias vdda vssa | PMOS-input differential stage, common-source stage, two inverters |
-| `pump` | xschem/pump.sch; layout/pump.tcl | pump vp out vdda vssa | C_X on VSSA precharged to vp by a PMOS switch and dumped into the CSA input by an NMOS switch with a half-size dummy, local non-overlap generator |
-| `refbuf` | xschem/refbuf.sch, refbuf_amp.sch | in out ibias vdda vssa | two-stage Miller buffer with an NMOS pair in unity gain, 0.8 pF on its output |
-| `bias` | xschem/bias.sch | iref ib_csa ib_cmp ib_buf vdda vssa | one NMOS diode for the 5 uA bench current, 2 uA sinks to each block |
-| `pump_ctrl` | rtl/pump_ctrl.sv | clk rst_n enable comp pump pump_strobe pump_chain (vddd vssd) | sampling flop on the falling clock edge, pump flop as the second synchroniser stage, three cycles of pump and two of precharge; `pump_chain` marks a pump that starts in the first cycle allowed |
-| `frame_counter` | rtl/frame_counter.sv | clk rst_n enable frame_end pump_strobe pump_chain count[11:0] overflow overrange | 12-bit saturating counter cleared when `enable` rises, sticky overrange flag after five chained pumps (six back-to-back), count latch clocked while `frame_end` is high, each behind a sky130_fd_sc_hd__dlclkp_1 clock gate |
-| `tulpix_logic` | rtl/tulpix_logic.sv | clk rst_n enable comp frame_end pump pump_strobe count[11:0] overflow overrange (vddd vssd) | the sequencer and the counter, synthesised flat for the power bench |
-| `tulpix_analog` | spice/tulpix_analog.spice, spice/tulpix_wires.spice | in out vref vth vp_in iref rst comp pump vdda vssa vssd | the five leaves and the wire loads of nets that no drawn block owns |
-| `tulpix_channel` | spice/tulpix_channel.spice | in out vref vth vp_in iref rst clk rst_n enable frame_end comp pump pump_strobe pump_chain count_0 … count_11 overflow overrange vdda vssa vddd vssd | the analog level, the synthesised sequencer in kit cells, the clock wire, and the synthesised counter and latch in Icarus through d_cosim |
+| `pump` | xschem/pump.sch; layout/pump.tcl | pump vp out vdda vssa | C_X on VSSA precharged to vp by a PMOS switch and dumped into the CSA input by an NMOS switch with a half-size dummy, both in a guard ring, local non-overlap generator |
+| `refbuf` | xschem/refbuf.sch, refbuf_amp.sch; layout/refbuf.tcl | in out ibias vdda vssa | two-stage Miller buffer with an NMOS pair in unity gain, 0.8 pF on its output to vssa |
+| `bias` | xschem/bias.sch; layout/bias.tcl | iref ib_csa ib_cmp ib_buf vdda vssa | one NMOS diode for the 5 uA bench current, 2 uA sinks to each block, in one interdigitated row |
+| `injector` | xschem/injector.sch; layout/injector.tcl | test in | a 3.2 um cap_mim_m3_1 from the global test line to the CSA input |
+| `level` | xschem/level.sch; layout/level.tcl | in top iref out vdda vssa | NMOS-pair comparator of under 1 uA, high while the CSA output is above the `vtop` line (1.025 V) |
+| `pump_ctrl` | rtl/pump_ctrl.sv | clk rst_n enable comp pump pump_strobe pump_chain (vddd vssd) | sampling flop on the falling clock edge, pump flop as the second synchroniser stage behind a clock gate that opens only while a comparator level or a pump is in progress, three cycles of pump and two of precharge; `pump_chain` marks a pump that starts in the first cycle allowed |
+| `frame_counter` | rtl/frame_counter.sv | clk rst_n enable above frame_end pump_strobe pump_chain count[11:0] overflow overrange | 12-bit saturating counter cleared when `enable` rises, sticky overrange flag after five chained pumps (six back-to-back) or with `above` high at the baseline or the first edge of `frame_end`, count latch clocked while `frame_end` is high, each behind a sky130_fd_sc_hd__dlclkp_1 clock gate |
+| `tulpix_logic` | rtl/tulpix_logic.sv | clk rst_n enable comp above frame_end pump pump_strobe count[11:0] overflow overrange (vddd vssd) | the sequencer and the counter, synthesised flat for the power bench |
+| `tulpix_analog` | spice/tulpix_analog.spice | in out vref vth vtop vp_in iref rst test comp above pump vdda vssa vssd | the seven analog leaves |
+| `tulpix_channel` | spice/tulpix_channel.spice, spice/tulpix_wires.spice | in out vref vth vtop vp_in iref rst test clk rst_n enable frame_end comp above pump pump_strobe pump_chain count_0 … count_11 overflow overrange vdda vssa vddd vssd | the analog level, the synthesised sequencer in kit cells, the clock wire, and the synthesised counter and latch in Icarus through d_cosim |
 
 The operating point is the plan's, with the window 0.1 V higher: package 20 fC at tt from
-C_X (1.3 V − 0.6 V), vref 0.6 V, vth 0.7 V, vp_in 1.3 V, iref 5 uA, pump clock 100 MHz. The
-CSA output in use runs from 0.48 V to 1.05 V.
+C_X (1.3 V − 0.6 V), vref 0.6 V, vth 0.7 V, vp_in 1.3 V, vtop 1.025 V, the test line at 1.4 V
+at rest, iref 5 uA, pump clock 100 MHz. The CSA output in use runs from 0.48 V to 1.05 V.
 
 ## Frame and calibration
 
@@ -189,8 +198,7 @@ tests):
 
     make test
 
-Draw the CSA, the comparator and the pump into build/layout, and render their pictures into
-doc/:
+Draw every analog leaf into build/layout, and render their pictures into doc/:
 
     make layout
     make pictures
