@@ -32,7 +32,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	rm -f build/xschem/$*.raw.spice
 
 # drawn blocks, one Magic script each
-DRAWN := comparator pump csa_ota csa refbuf bias injector
+DRAWN := comparator pump csa_ota csa refbuf bias injector level
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(patsubst %,build/layout/%.gds,$(DRAWN)) build/layout/refbuf_amp.gds

@@ -1,4 +1,4 @@
-* Tulpix analog level: the six leaves, the test-charge injector and the detector's wire loads
+* Tulpix analog level: the six leaves and the test-charge injector
 .subckt tulpix_analog in out vref vth vtop vp_in iref rst test comp above pump vdda vssa vssd
 
 * analog leaves
@@ -9,7 +9,4 @@ xpump pump vp in vdda vssa pump
 xrefbuf vp_in vp ib_buf vdda vssa refbuf
 xbias iref ib_csa ib_cmp ib_buf vdda vssa bias
 xinjector test in injector
-
-* estimated wiring of the level detector, which is not drawn yet
-xwires out vtop above vssa vssd tulpix_wires
 .ends tulpix_analog

@@ -14,6 +14,7 @@ T {two bias units in series for 0.45 uA, which sets the 15 ns to 22 ns delay} -6
 T {input pair} 240 -120 0 0 0.4 0.4 {}
 T {NMOS, as both inputs sit near 1.03 V, 0.6 V under the 1.62 V supply} 200 200 0 0 0.2 0.2 {}
 T {2 um2 each, 4.6 mV of offset (sigma) for 0.13 ns more on the CSA loop's 5.25 ns} 200 230 0 0 0.2 0.2 {}
+T {drawn as two 1 um fingers each, A B B A, so first is one middle drain} 200 260 0 0 0.2 0.2 {}
 T {mirror load} 240 -420 0 0 0.4 0.4 {}
 T {long and narrow, so it runs in strong inversion and adds a quarter of its own offset} 200 -460 0 0 0.2 0.2 {}
 T {LVT keeps the pair's drains 0.3 V clear of its tail at ss and 1.62 V} 200 -490 0 0 0.2 0.2 {}
