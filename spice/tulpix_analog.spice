@@ -1,4 +1,4 @@
-* Tulpix analog level: the six leaves and the test-charge injector
+* Tulpix analog level: the seven analog leaves, the test-charge injector among them
 .subckt tulpix_analog in out vref vth vtop vp_in iref rst test comp above pump vdda vssa vssd
 
 * analog leaves

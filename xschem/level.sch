@@ -10,7 +10,7 @@ T {A divider from vp and vth would need about 10 MOhm of poly to stay in the bud
 T {There is no bottom threshold, because a package is dumped only after the output passes vth. The lowest} -300 -590 0 0 0.2 0.2 {}
 T {level is then vth less one package (about 0.51 V), and a second comparator would take the block to 1.5 uA.} -300 -560 0 0 0.2 0.2 {}
 T {tail} -40 -120 0 0 0.4 0.4 {}
-T {two bias units in series for 0.45 uA, which sets the 15 ns to 22 ns delay} -60 200 0 0 0.2 0.2 {}
+T {two bias units in series for 0.45 uA, which sets the 20 ns to 30 ns delay when drawn} -60 200 0 0 0.2 0.2 {}
 T {input pair} 240 -120 0 0 0.4 0.4 {}
 T {NMOS, as both inputs sit near 1.03 V, 0.6 V under the 1.62 V supply} 200 200 0 0 0.2 0.2 {}
 T {2 um2 each, 4.6 mV of offset (sigma) for 0.13 ns more on the CSA loop's 5.25 ns} 200 230 0 0 0.2 0.2 {}
