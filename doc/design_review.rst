@@ -344,7 +344,9 @@ column, with every analog leaf extracted unless it says schematic.
        breakpoints, the frame deck holds the frame alone (the calibration comes from the
        block run beside it, and the channel waits in reset with its clock stopped), the
        sequencer's flops are clock-gated, the frame's transient runs at reltol 2e-4, and
-       the column clock has 0.5 ns edges.
+       the column clock has 0.5 ns edges. With every block now extracted, a 0.6 uA frame
+       still takes {FRAME_06_WALL} s of wall time under CI's own load, so the frame bench's
+       time-out is 20 minutes instead of 15, and every frame finishes within half of it.
      - The CPU table below, measured in a whole `.ci/run` that loads every core.
    * - R33
      - csa_loop's rebuilt network had a rebuild error of 4.8% to 6.3% with no limit.

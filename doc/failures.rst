@@ -533,3 +533,52 @@ Level detector loading the CSA
    1.2 V of gate drive at ss and -20 C, which put the pair in triode and gave a negative fall
    delay; the mirror is low-threshold now. The model's detector delay first missed a reset
    crossing that fell on the reset instant, which its synthetic test found.
+
+Injector's gain step on top of the bench's test charge
+   The first injector calibration put the 0.35 V gain step on the output that the bench's
+   10 fC test charge had left, to save a slot. Sample 17 of the package bench at ff_hot then
+   reached 0.803 V, over the calibration's 0.8 V window, and the run gave no value (clean-clone
+   `.ci/run`). The gain step now has a slot of its own after a reset, which lengthens the
+   package deck from 1.21 us to 1.59 us.
+
+Stretch pump cycle lost
+   The pump cycle at ss_cold and 70 C went from 62.9 ns (release 1) to 64.9 ns with the
+   gated sequencer, the grid supplies and the drawn buffer (clean-clone `.ci/run`), and to
+   {PUMP_CYCLE} ns with the level detector on the CSA output and the 0.5 ns clock edges, over
+   the 65 ns stretch row, which gates nothing. The same run at reltol 1e-4 instead of 2e-4
+   gave 65.58 ns, so the tolerance is not the cause. The binding 80 ns row keeps its margin,
+   and the loss was not chased further.
+
+Level detector slower when drawn
+   The first drawn detector took 31.6 ns at tt and up to 32.4 ns at ff_hot from a step to
+   1.3 V to its output, against 30 ns, because its first and second nodes carried 2.7 fF and
+   1.9 fF of wiring. A floorplan in four rows, the input pair in A B B A order, a single gate
+   contact on the inverter and the output moved off the gate line bring it to 29.5 ns at
+   worst (level_tb, ff_hot, 70 C, drawn), with little margin left.
+
+CPU time
+--------
+
+0.6 uA frames cut by their time-out under load
+   The frame's sensor was a PWL source, so the transient had to land on all four corners of
+   every photon pulse, 11,116 corners in a 0.6 uA frame at about 0.05 CPU s each, and the
+   three 0.6 uA frames ran into their 15-minute time-out in a loaded sign-off. The photons now
+   come from a table through XSPICE's filesource, which sets no breakpoints: at 0.2 uA and tt
+   a frame took 457 CPU s instead of 562 s under the same load and counted -0.804% against
+   -0.805% (frame, schematic buffer and bias). The calibration's test currents keep their
+   PWL breakpoints.
+
+Frames dearer with every block drawn
+   With the reference buffer, the bias block and the injector extracted, and the supplies on
+   the grid, the first clean-clone `.ci/run` took 151.2 CPU minutes, and the 0.6 uA frames
+   took 590 s of wall time under its own load. The extracted buffer has 45 devices where its
+   schematic has 13 (each unit of a multiplied device is a device of its own), so every
+   channel deck costs more a time point. The frame deck now holds the frame alone (its
+   calibration comes from the block run beside it, and the channel waits in reset with its
+   clock stopped until the frame reset), the sequencer's flops are gated, the column clock
+   has 0.5 ns edges (8% less CPU in a short frame deck), and the frame and the count of
+   ten_packages run at reltol 3e-4 (2e-4 saved 20% against 1e-4 in a short frame deck, and
+   the tt frames at 0.2 and 0.6 uA counted within 0.04% of their charge at 2e-4). The power
+   bench averages 0.3 us to 0.8 us. Two other levers were tried in a short frame deck and
+   dropped: ngspice's device bypass changed the CSA output by 0.18 V, and a sine clock
+   through a kit clock buffer, which sets no breakpoints, took 49% more CPU.
