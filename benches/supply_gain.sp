@@ -18,6 +18,9 @@ cvref vref 0 1p
 vth_source vth_s 0 0.7
 rvth vth_s vth 10k
 cvth vth 0 1p
+vtop_source vtop_s 0 1.025
+rvtop vtop_s vtop 10k
+cvtop vtop 0 1p
 vp_source vp_s 0 1.3
 rvp vp_s vp_in 10k
 cvp vp_in 0 1p
@@ -42,7 +45,9 @@ rfeedback in out 10g
 vtest test_source 0 1.4
 rtest test_source test 1k
 
-xanalog in out vref vth vp_in iref rst test comp pump vdda vssa vssd tulpix_analog
+xanalog in out vref vth vtop vp_in iref rst test comp above pump vdda vssa vssd tulpix_analog
+* the level detector's counter pin (tt Liberty)
+cabove_pin above vssd 1.7f
 
 * The sequencer's output stage holds pump low from vddd and vssd, and the comparator drives one
 * gate of the logic, both with the kit cells' devices.
