@@ -10,9 +10,9 @@ IIN ?= 1e-7
 
 export TMPDIR := /tmp
 
-.PHONY: all setup netlists synth layout pictures flow rtl-test unit-test test frame crossed signoff clean
+.PHONY: all setup netlists synth layout merged pictures flow rtl-test unit-test test frame crossed signoff clean
 
-all: netlists synth layout
+all: netlists synth layout merged
 
 netlists: $(NETLISTS)
 
@@ -42,6 +42,24 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
 	@test -s $@ || (cat build/layout/$*.log; false)
+
+# Extracted netlists for the channel's benches, each unit of a multiplied device merged back
+# into one device, because ngspice evaluates every extracted finger at every time point.
+MERGED := comparator pump csa_ota csa refbuf_amp refbuf bias injector level
+
+merged: $(patsubst %,build/merged/%.spice,$(MERGED))
+
+.PRECIOUS: build/extracted/%.spice
+
+# each block is extracted through its own configuration, where it is drawn and matched
+EXTRACT_CONFIG = signoff/$(patsubst refbuf_amp,refbuf,$*).toml
+
+build/extracted/%.spice: build/layout/%.gds $(NETLISTS)
+	signoff extract $(EXTRACT_CONFIG) $*
+
+build/merged/%.spice: build/extracted/%.spice scripts/merge_parallel.py
+	@mkdir -p build/merged
+	$(PYTHON) scripts/merge_parallel.py $< $@
 
 # the CSA reads its amplifier's layout
 build/layout/csa.gds: build/layout/csa_ota.gds

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tulpix import bench, protocol  # noqa: E402
+from tulpix import bench, frame, protocol  # noqa: E402
 
 # XIDer's burst of 200 photons of 30 keV
 CHARGE = 216.8e-15
@@ -19,7 +19,7 @@ def measure():
     probes = dict(bench.PROBES, above="v(above)")
     probes.update({name: f"v({name})" for name in protocol.COUNT_BITS + protocol.FLAGS})
     waves, cpu = bench.run("late_burst", protocol.late_tracks(), protocol.late_pulses(CHARGE),
-                           protocol.LATE_READ[1], probes=probes)
+                           protocol.LATE_READ[1], probes=probes, reltol=frame.FRAME_RELTOL)
     pumps, overrange = protocol.late_latch(waves, vdd)
     time = waves["time"]
     return {
