@@ -43,64 +43,67 @@ either sample of a frame.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone, from `signoff run
-signoff/tulpix.toml` with the CSA, the comparator and the pump extracted and the reference
-buffer and the bias block on their schematics. signoff prints "on the schematic" for these
-rows because two of the five leaves are schematics. The last line of that run was
-`SIGNOFF PASS tulpix`. doc/datasheet.rst gives the same figures with their sources, and the
-records on the model.
+The figures below come from one `.ci/run` on a clean clone with an empty HOME, from `signoff
+run` on every configuration in signoff/, with every analog leaf extracted from its layout
+(capacitance only, parallel units merged) and the logic in kit cells and Icarus. The last
+line of `signoff/tulpix.toml`'s run was `{TULPIX_VERDICT}`. doc/datasheet.rst gives the same
+figures with their sources, and the records on the model.
 
 | row | limit | figure | bench and where |
 |---|---|---|---|
-| counted_charge | at most 2% at every corner | 0.81% worst (tt, 0.2 uA) | frame, tt, ss_cold, ff_hot at 0.02, 0.1 and 0.2 uA |
-| counted_charge_typical | at most 2% | 0.02% at 0.1 uA, 0.81% at 0.2 uA | frame, tt |
-| counted_charge_slow_hot (project) | at most 2% | 0.82% | frame, ss_cold at 70 C, 0.2 uA |
-| model_agreement | at most 1% | 0.51% worst (ff_hot, 0.02 uA), 0.02% to 0.27% at 0.6 uA | frame, every corner at 0.02, 0.2 and 0.6 uA |
-| ten_packages_slow | at most 1 package | 0.061 packages in every sample | ten_packages, ss_cold, 10 mismatch samples |
-| package_sigma | at most 1.5% (stretch 0.5%) | 0.61%, stretch missed | package, tt, 30 mismatch samples |
-| package_nominal (project) | 16 fC to 24.5 fC | 19.86 fC at tt, 22.58 fC at ss_cold, 17.43 fC at ff_hot | package |
-| csa_noise | at most 0.1 fC | 0.090 fC worst (ff_hot) | noise, every corner |
-| csa_noise_temperature (project) | at most 0.1 fC | 0.0937 fC worst (ss_cold at 70 C) | noise, every corner at -20 C and 70 C |
-| pump_cycle | at most 80 ns (stretch 65 ns) | 62.9 ns worst (70 C; -20 C: 60.2 ns), stretch met | pump_cycle, ss_cold at -20 C and 70 C |
-| pump_cycle_input (project) | at most 15 ns | 2.6 ns | pump_cycle, ss_cold |
-| baseline_hold (project) | no pump | none | frame, every corner, 0.1 and 0.2 uA |
-| channel_power | at most 200 uW | 178.6 uW (166.0 uW analog, 12.6 uW logic) | power, tt, every logic cell in transistors |
-| csa_stability | at least 60 deg | 70.5 deg worst (tt, -20 C) | csa_loop, every corner at -20 C and 70 C |
-| csa_reset_stability (project) | at least 60 deg | 66.5 deg worst (ff_hot, -20 C) | csa_loop in reset, every corner at -20 C and 70 C |
-| csa_reset_recovery (project) | at most 10 mV | 3.4 mV worst (ff_hot, 70 C) | csa_tb, every corner at -20 C and 70 C |
-| csa_range_low, csa_range_high (project) | bottom at most 0.48 V, top at least 1.05 V | 0.441 V and 1.108 V worst (ss_cold, 70 C) | csa_tb, every corner at -20 C and 70 C |
-| refbuf_stability | at least 60 deg | 69.8 deg worst (ff_hot, 70 C) | refbuf_loop, every corner at -20 C and 70 C |
-| logic_bench, logic_reset | no failure, no unknown output | 0 and 0 | logic, Icarus |
-| flow_routed and the four slacks | no violation, no negative slack | 0; setup 1.23 ns slow and 1.09 ns fast, hold 0.65 ns slow and 0.20 ns fast | flow, sky130hd, 5% derate |
-
-The 0.2 uA frames count low because the CSA input sags by about 17 mV per uA of input
-current, so each package is 0.5% larger in a frame than in the calibration, and the
-reference buffer does not recover fully between pumps at that rate (see doc/failures.rst).
-The model takes that sag into account, so it agrees with the transistors to 0.25% there (tt).
-Every sample of ten_packages counts ten pumps, so its figure is the leakage over the count.
-The package spread rose from 0.34% to 0.61% after the CSA's input pair shrank from 30 um²
-to 10 um² a device, whose offset accounts for most of it, so the 0.5% stretch row, which
-gates nothing, is missed.
+| counted_charge | at most 2% at every corner | {COUNTED} | frame, tt, ss_cold, ff_hot at 0.02, 0.1 and 0.2 uA |
+| counted_charge_typical | at most 2% | {COUNTED_TT} | frame, tt |
+| counted_charge_slow_hot (project) | at most 2% | {SLOW_HOT} | frame, ss_cold at 70 C, 0.2 uA |
+| flag_rated_frames (project) | no flag | {FLAG_RATED} | frame, every corner, 0.02 to 0.2 uA |
+| flag_late_burst (project) | flag set | {FLAG_LATE} | late_burst, 216.8 fC 250 ns before the end sample, every corner |
+| model_agreement | at most 1% | {AGREEMENT} | frame, every corner at 0.02, 0.2 and 0.6 uA |
+| ten_packages_slow | at most 1 package | {TEN_COUNT} | ten_packages, ss_cold, 10 mismatch samples |
+| ten_packages_chip_charge, ten_packages_pixel_charge (project) | at most 2% | {TEN_CHIP}; {TEN_PIXEL} | ten_packages, ss_cold, 10 mismatch samples |
+| package_sigma | at most 1.5% (stretch 0.5%) | {SIGMA_RAW}, stretch missed | package, tt, 30 mismatch samples |
+| calibrated_package_sigma (project) | at most 0.35% | {SIGMA_CAL_TT} (tt, 30 samples); {SIGMA_CAL_SS}, {SIGMA_CAL_FF} (ss_cold, ff_hot, 10 samples) | package |
+| package_nominal (project) | 16 fC to 24.5 fC | {PKG_TT} fC at tt, {PKG_SS} fC at ss_cold, {PKG_FF} fC at ff_hot | package |
+| csa_noise | at most 0.1 fC | {NOISE_CORNER} | noise with 20 nV/√Hz on vdda and vddd, every corner |
+| csa_noise_temperature (project) | at most 0.1 fC | {NOISE_TEMP} | noise, every corner at -20 C and 70 C |
+| supply_gain_vdda, _vddd, _vssd (project) | at most 0.25 V/V | {SUPPLY_GAIN} | supply_gain, every corner at -20 C and 70 C |
+| pump_cycle | at most 80 ns (stretch 65 ns) | {PUMP_CYCLE_ROW} | pump_cycle, ss_cold at -20 C and 70 C |
+| pump_cycle_input (project) | at most 15 ns | {PUMP_INPUT} | pump_cycle, ss_cold |
+| channel_power | at most 200 uW | {POWER} | power, tt, every logic cell in transistors, clock counted |
+| csa_stability | at least 60 deg | {CSA_PM} | csa_loop, every corner at -20 C and 70 C |
+| csa_reset_stability (project) | at least 60 deg | {CSA_RESET_PM} | csa_loop in reset |
+| csa_loop_rebuild, csa_reset_loop_rebuild (project) | -8% to 8% | {REBUILD} | csa_loop |
+| csa_reset_recovery (project) | at most 10 mV | {RECOVERY} | csa_tb, every corner at -20 C and 70 C |
+| csa_range_low, csa_range_high (project) | bottom at most 0.48 V, top at least 1.05 V | {RANGE} | csa_tb |
+| refbuf_stability | at least 60 deg | {REFBUF_PM} | refbuf_loop, every corner at -20 C and 70 C |
+| level_threshold_rise, _fall, _mismatch, level_supply, level_delay (project) | 1.0 V to 1.05 V, 1 uA, 30 ns | {LEVEL} | level_tb, every corner at -20, 27 and 70 C; 30 samples at tt |
+| logic_bench, logic_reset | no failure, no unknown output | {LOGIC} | logic, Icarus |
+| flow_routed and the four slacks | no violation, no negative slack | {FLOW} | flow, sky130hd, 5% derate |
 
 The drawn blocks are judged on their DRC, their LVS and one row on their extracted
-netlists, in configurations of their own (same `.ci/run`). Wiring is all the capacitance that Magic extracts
-outside the devices, supply to supply included.
+netlists, in configurations of their own (same `.ci/run`), whose last lines were all
+`SIGNOFF PASS`. Wiring is all the capacitance that Magic extracts outside the devices,
+supply to supply included.
 
 | configuration | row | figure (tt, ss_cold, ff_hot) | area | wiring |
 |---|---|---|---|---|
-| signoff/comparator.toml | delay, at most 12 ns | 8.03, 9.11, 6.36 ns | 386 um² | 46 fF |
-| signoff/pump.toml | package, 16 fC to 24.5 fC | 19.84, 22.55, 17.40 fC | 862 um² | 84 fF |
-| signoff/csa_ota.toml | phase_margin, at least 60 deg | 70.9, 70.7, 71.7 deg | 3694 um² | 288 fF |
-| signoff/csa.toml | settling, at most 40 ns | 28.2, 26.4, 31.0 ns | 6698 um² | 459 fF |
+| signoff/comparator.toml | delay, at most 12 ns | {B_COMPARATOR} | 386 um² | 46 fF |
+| signoff/pump.toml | package, 16 fC to 24.5 fC | {B_PUMP} | 862 um² | 85 fF |
+| signoff/csa_ota.toml | phase_margin, at least 60 deg | {B_CSA_OTA} | 3694 um² | 288 fF |
+| signoff/csa.toml | settling, at most 40 ns | {B_CSA} | 6432 um² | 378 fF |
+| signoff/refbuf.toml | rate_error, at most 5 mV | {B_REFBUF} | 1904 um² | 344 fF |
+| signoff/bias.toml | output_error, at most 3% | {B_BIAS} | 289 um² | 29 fF |
+| signoff/injector.toml | charge_per_volt, 18 fF to 30 fF | {B_INJECTOR} | 18 um² | 2.6 fF |
+| signoff/level.toml | threshold_rise, 1.0 V to 1.05 V | {B_LEVEL} | 132 um² | 22 fF |
 
-Four faults are planted in copies of the project. signoff/pump.toml drives the precharge
+Five faults are planted in copies of the project. signoff/pump.toml drives the precharge
 switch on the wrong phase, which the package row catches, and leaves the dummy switch's gate
-off its net in the layout, which LVS catches. signoff/tulpix.toml draws C_X at 2.6 um, which
-takes the package (a parameter of the model) to about 3 fC and is caught by
-package_nominal, and loads the sequencer's count with 1 instead of 2 after a pump, which the
-logic bench catches as pumps 40 ns apart. The whole `.ci/run` took 108.2 CPU minutes (18.7
-minutes on eight cores), of which the 13 frames took 70. Rows that are not met, and the parts
-that are not built yet, are listed in `signoff/pending` with their reasons.
+off its net in the layout, which LVS catches. signoff/bias.toml leaves two units of the
+reference diode with their drain open in the layout, which LVS catches.
+signoff/tulpix.toml draws C_X at 2.6 um, which takes the package (a parameter of the model)
+to about 3 fC and is caught by package_nominal, and loads the sequencer's count with 1
+instead of 2 after a pump, which the logic bench catches as pumps 40 ns apart. The whole
+`.ci/run` took {CPU_TOTAL} CPU minutes ({CPU_WALL} minutes on eight cores), of which the 13
+frames took {CPU_FRAMES}. signoff/pending lists the parts of release 2 that are not built
+yet (the residual ADC and continuous frames).
 
 ## Blocks
 
