@@ -10,7 +10,7 @@ dumps one precharged MIM capacitor into the CSA input. The output then falls by 
 count times the package plus the residual, which is read as the change of the CSA output
 between the baseline sample and the end sample. The count sets the range, so the feedback
 capacitor can stay small (about 105 fF) and the residual resolves a 20 keV photon (0.73 fC)
-with {NOISE_SHORT} fC of noise, supply noise included.
+with 0.09 fC of noise, supply noise included.
 
 The channel sustains 0.2 uA of mean input current, a mean pump rate of 10 MHz, and counts
 that to within 1% over a 5 us frame at every corner. The CSA absorbs the Poisson bursts in
@@ -57,7 +57,7 @@ and its sequence take the clock through a clock gate (sky130_fd_sc_hd__dlclkp_1)
 the first stage holds a high comparator or a pump and its idle cycles are in progress. The
 first stage keeps the free clock, because its input is the asynchronous comparator, and a
 clock gate's latch must only see a synchronised enable. The pump cycle, from the threshold
-crossing to the output settled within 1% of a package, is {PUMP_CYCLE} ns at worst at the
+crossing to the output settled within 1% of a package, is 66.1 ns at worst at the
 slow corner.
 
 .. image:: pump_cycle.png
@@ -73,11 +73,11 @@ and delivers C_X (V_P - V_in), 20 fC at tt. When `pump` falls, the dump switch o
 and its half-size dummy takes back its channel charge. Then the precharge switch recharges
 C_X from the buffer. vref, the CSA's reference input, carries no current.
 
-The package is not trimmed. It moves with the MIM corner ({PKG_TT} fC at tt, {PKG_SS} fC at
-ss_cold, {PKG_FF} fC at ff_hot) and spreads by {SIGMA_RAW} (one sigma, tt) from pixel to
+The package is not trimmed. It moves with the MIM corner (19.92 fC at tt, 22.63 fC at
+ss_cold, 17.50 fC at ff_hot) and spreads by 0.65% (one sigma, tt) from pixel to
 pixel, mostly through the CSA's input offset (about 4.4 mV sigma over the 0.7 V span). That
 spread is too large for one calibration per chip: a pixel three sigma out would count
-{THREE_SIGMA_RAW} off at 0.2 uA. Each pixel is therefore calibrated through its own
+0.93% + 3 x 0.65% = 2.9% off at 0.2 uA. Each pixel is therefore calibrated through its own
 test-charge injector (see Calibration).
 
 Calibration
@@ -96,12 +96,12 @@ Q_inj itself is taken once per chip against a known charge (the benches use the 
 pixel of the corner). The CSA's offset, the buffer's offset and C_X's mismatch then drop out,
 and what is left is the injector's own mismatch and the pixel-to-pixel difference of the two
 injections' dynamics. Over 30 fixed-seed mismatch samples the calibrated package spreads by
-{SIGMA_CAL_TT} at tt, and by {SIGMA_CAL_SS} and {SIGMA_CAL_FF} at ss_cold and ff_hot (10
+0.12% at tt, and by 0.13% and 0.14% at ss_cold and ff_hot (10
 samples each; package bench, extracted). With the worst error of the rated frames
-({WORST_RATE}) the worst pixel at three sigma counts within {WORST_PIXEL} at 0.2 uA. Without
+(0.93%, tt at 0.2 uA) the worst pixel at three sigma counts within 1.35% (0.93% + 3 x 0.14%) at 0.2 uA. Without
 the injector, with the package and gain of the corner's mismatch-free pixel for every pixel,
-the ten mismatch samples of ten_packages count {TEN_CHIP} at worst (ss_cold), and
-{TEN_PIXEL} with their own injector calibration.
+the ten mismatch samples of ten_packages count 1.20% worst at worst (ss_cold), and
+0.66% worst with their own injector calibration.
 
 Ports
 -----
@@ -238,87 +238,87 @@ is given, with where it falls.
      - source
    * - counted against injected charge, 0.02 to 0.2 uA
      - 2%
-     - {COUNTED}
+     - 0.93% worst (tt, 0.2 uA); 0.72% at ss_cold and 0.78% at ff_hot, 0.2 uA
      - frame at tt (27 C), ss_cold (-20 C), ff_hot (70 C), and ss_cold at 70 C
      - extracted
    * - overrange flag in the rated frames
      - never
-     - {FLAG_RATED}
+     - clear in all nine rated frames
      - frame, every corner, 0.02, 0.1 and 0.2 uA
      - extracted
    * - overrange flag, 216.8 fC burst 250 ns before the end sample
      - set
-     - {FLAG_LATE}
+     - set at tt, ss_cold and ff_hot
      - late_burst, every corner
      - extracted
    * - ten packages at 1.62 V, slow corner
      - 1 package
-     - {TEN_COUNT}
+     - 0.061 packages in every sample
      - ten_packages, ss_cold, -20 C
      - extracted
    * - counted charge of each of those samples, chip's package and gain; own injector
      - 2%; 2%
-     - {TEN_CHIP}; {TEN_PIXEL}
+     - 1.20% worst; 0.66% worst
      - ten_packages, ss_cold, 10 mismatch samples
      - extracted
    * - package
      - 16 to 24.5 fC
-     - {PKG_TT} fC (tt), {PKG_SS} fC (ss_cold), {PKG_FF} fC (ff_hot)
+     - 19.92 fC (tt), 22.63 fC (ss_cold), 17.50 fC (ff_hot)
      - package, each corner at its temperature
      - extracted
    * - package spread (sigma over mean), raw
      - 1.5% (stretch 0.5%)
-     - {SIGMA_RAW}, stretch missed
+     - 0.65%, stretch missed
      - package, tt, 30 mismatch samples
      - extracted
    * - package spread after the injector calibration
      - 0.35%
-     - {SIGMA_CAL_TT} (tt, 30 samples), {SIGMA_CAL_SS} (ss_cold), {SIGMA_CAL_FF} (ff_hot, 10 samples each)
+     - 0.12% (tt, 30 samples), 0.13% (ss_cold), 0.14% (ff_hot, 10 samples each)
      - package
      - extracted
    * - CSA residual noise, 20 nV/√Hz on vdda and vddd
      - 0.1 fC
-     - {NOISE}
+     - 0.091 fC rms at worst over the three corners and 0.094 fC at ss_cold and 70 C
      - noise, every corner, and each at -20 C and 70 C
      - extracted, .noise
    * - supply gain to the CSA output, 10 kHz to 30 MHz
      - 0.25 V/V
-     - {SUPPLY_GAIN}
+     - vdda 0.18 V/V worst (ff_hot, 70 C), vddd 1.2e-8 V/V, vssd 1.7e-5 V/V
      - supply_gain, every corner at -20 C and 70 C
      - extracted
    * - pump cycle, crossing to 1% of a package
      - 80 ns (stretch 65 ns)
-     - {PUMP_CYCLE_ROW}
+     - 66.1 ns at 70 C, 63.6 ns at -20 C, stretch missed
      - pump_cycle, ss_cold, 1.62 V
      - extracted
    * - channel power, no input
      - 200 uW
-     - {POWER}
+     - 182.3 uW (167.0 uW analog, 5.6 uW logic, 9.7 uW clock)
      - power, tt, 1.8 V, 27 C, every logic cell in transistors
      - extracted
    * - CSA loop phase margin
      - 60 deg
-     - {CSA_PM}
+     - 71.6 deg worst (tt, -20 C)
      - csa_loop, every corner at -20 C and 70 C
      - extracted
    * - reference buffer phase margin
      - 60 deg
-     - {REFBUF_PM}
+     - 69.4 deg worst (ff_hot, 70 C)
      - refbuf_loop, every corner at -20 C and 70 C
      - extracted
    * - CSA linear output range
      - below 0.48 V to above 1.05 V
-     - {RANGE}
+     - 0.440 V and 1.090 V worst (ss_cold, 70 C)
      - csa_tb, every corner at -20 C and 70 C
      - extracted
    * - level detector threshold, current, delay
      - 1.0 V to 1.05 V, 1 uA, 30 ns
-     - {LEVEL}
+     - rising 1.030 V to 1.038 V, falling 1.027 V to 1.036 V, mismatch samples 1.022 V to 1.037 V; 0.76 uA at most; 29.5 ns at most (ff_hot, 70 C)
      - level_tb, every corner at -20 C, 27 C and 70 C; 30 mismatch samples at tt
      - extracted
    * - model against transistors, counted charge
      - 1%
-     - {AGREEMENT}
+     - 0.36% worst (tt, 0.2 uA); 0.03% to 0.06% at 0.6 uA
      - frame at 0.02, 0.2 and 0.6 uA, each corner
      - model and extracted
    * - logic bench failures, unknown outputs after reset
@@ -328,7 +328,7 @@ is given, with where it falls.
      - RTL around the model
    * - routed logic: violations, setup and hold slack with a 5% derate
      - 0, no negative slack
-     - {FLOW}
+     - 0 violations; setup 0.87 ns slow, 1.06 ns fast; hold 0.69 ns slow, 0.21 ns fast
      - flow, sky130hd ss_100C_1v60 and ff_n40C_1v95
      - routed layout
 
@@ -469,7 +469,7 @@ each firing, so the range is set by the count. Five things differ.
 * **An overrange flag.** The flag has two sources. A rule in the logic sets it when five
   pumps in a row each start in the first clock cycle allowed after the previous one
   (`pump_chain`), six back-to-back pumps in all, which happens only when the comparator stayed
-  high through them. A level detector (a small comparator of {LEVEL_CURRENT} on the CSA
+  high through them. A level detector (a small comparator of 0.76 uA on the CSA
   output against the global line `vtop` at 1.025 V) sets it when the output is above the top
   of its linear range at the baseline sample or the end sample, so a burst in the last few
   hundred nanoseconds of a frame, or just before its baseline, is flagged too (late_burst,
@@ -482,8 +482,8 @@ each firing, so the range is set by the count. Five things differ.
   sky130_fd_sc_hd flop costs 41 fJ a cycle, so Tulpix samples the comparator with one flop
   on a 100 MHz clock and runs a fixed three-cycle pump, and the counter and its latch sit
   behind clock gates (sky130_fd_sc_hd__dlclkp) that open only for a pump or a frame edge, as
-  does the sequencer apart from its first stage. All the logic draws {LOGIC_POWER} uW and the
-  pixel's clock load {CLOCK_POWER} uW (power bench, tt).
+  does the sequencer apart from its first stage. All the logic draws 5.6 uW and the
+  pixel's clock load 9.7 uW (power bench, tt).
 * **A 20 fC package.** SKY130 devices are slower, so the pump cycle is 50 ns at least and
   about 60 ns with its settling. A 20 fC package (XIDer's coarse package is about 8.7 fC)
   then carries the rated 0.2 uA at a mean pump rate of 10 MHz.
@@ -509,16 +509,17 @@ RTL, simulated in Icarus with a 0.1 ns step. It has one module for each analog b
   shorter than the delay is lost.
 * The pump adds ``Q_pkg (1 - sag / span)`` to the pumped charge at a fixed delay after
   `pump` rises, where span is V_P less the settled input, so the package is C_X (V_P - V_in).
+* The level detector follows ``out > V_top`` after its own rise or fall delay.
 * The logic is rtl/pump_ctrl.sv and rtl/frame_counter.sv themselves, with the kit's
   functional model of the clock gate.
 
 The parameters are never stored. The frame bench runs a block deck of its own at the same
 corner (tulpix/model.py) on the analog level, with `pump` driven through a kit inverter,
-while the transistor frame runs beside it. The deck calibrates G and Q_pkg as the frame
-does, then injects 40 fC from a reset, fires two pumps with no input flowing, drives the CSA
+while the transistor frame runs beside it. The deck calibrates G and Q_pkg, which the
+transistor frame uses as well, then injects 40 fC from a reset, fires two pumps with no input flowing, drives the CSA
 into both rails, throws a 1.5 pC burst at it, and probes the input node and V_P. It takes
-about 4 CPU seconds. The table gives what it measured beside the 0.02 uA frames of the clean
-`.ci/run` (tt at 27 C, ss_cold at -20 C, ff_hot at 70 C, extracted core).
+about 12 CPU seconds. The table gives what it measured beside the 0.02 uA frames of the clean
+`.ci/run` (tt at 27 C, ss_cold at -20 C, ff_hot at 70 C, every block extracted).
 
 .. list-table::
    :header-rows: 1
@@ -531,12 +532,12 @@ about 4 CPU seconds. The table gives what it measured beside the 0.02 uA frames 
    * - G (fC/V)
      - 105.9
      - 120.5
-     - 92.5
+     - 92.6
      - 10 fC test charge, settled step
    * - Q_pkg (fC)
-     - 19.86
-     - 22.58
-     - 17.43
+     - 19.92
+     - 22.63
+     - 17.50
      - one injection and its pump, as the calibration
    * - V_base (V)
      - 0.5995
@@ -549,19 +550,19 @@ about 4 CPU seconds. The table gives what it measured beside the 0.02 uA frames 
      - 0.700
      - the threshold node
    * - tau (ns)
-     - 5.25
-     - 5.08
-     - 5.49
+     - 5.74
+     - 5.57
+     - 6.13
      - half and tenth points of the output after a pump with no input
    * - pump to dump (ns)
-     - 9.0
-     - 10.8
+     - 9.1
+     - 10.9
      - 8.6
      - the same step, extrapolated to its start
    * - comparator rise and fall (ns)
-     - 7.9, 5.8
-     - 9.1, 5.3
-     - 5.9, 7.3
+     - 7.7, 5.8
+     - 8.8, 5.1
+     - 5.9, 7.5
      - threshold crossing at 2 mV/ns to `comp`, and after the second pump
    * - V_low, V_high (V)
      - 0.13, 1.80
@@ -574,25 +575,35 @@ about 4 CPU seconds. The table gives what it measured beside the 0.02 uA frames 
      - 0.701
      - V_P less the settled input
    * - R_in (mV per uA)
-     - 17.3
-     - 16.0
-     - 18.7
+     - 17.6
+     - 16.3
+     - 19.1
      - input sag during a 0.2 uA injection, less the open-loop part
    * - C_in (fF)
-     - 637
-     - 650
-     - 625
+     - 660
+     - 677
+     - 645
      - fall rate of the input while the output is clipped at 0.6 uA
    * - A (V/V)
      - 640
-     - 565
-     - 678
+     - 566
+     - 687
      - settled output over settled input after 40 fC
    * - input floor (V)
-     - 0.77
-     - 0.77
-     - 0.80
+     - 0.79
+     - 0.79
+     - 0.81
      - settled input less its level after the 1.5 pC burst
+   * - V_top (V)
+     - 1.032
+     - 1.030
+     - 1.039
+     - level detector's trip point on slow ramps up and down
+   * - detector rise and fall (ns)
+     - 16.7, 20.4
+     - 15.3, 21.8
+     - 21.0, 18.7
+     - level detector's output after the burst and after the reset that follows
 
 Noise
 -----
@@ -602,8 +613,8 @@ output noise from .noise is weighted by 4 sin²(pi f 5 us) and integrated up to 
 comparator's unity-gain frequency at its trip point. With 450 fF on the input (sensor, bump,
 pad and routing), the injector on its test line, the bias block in place, vref through
 10 kOhm and 1 pF, and 20 nV/√Hz of white noise on vdda and on vddd, each through 5 Ohm of
-grid, that gives {NOISE} (noise bench, extracted). Its vref decoupling returns to vssa, so
-the supplies reach the output with a gain of at most {SUPPLY_GAIN_SHORT} (supply_gain bench),
+grid, that gives 0.091 fC rms at worst over the three corners and 0.094 fC at ss_cold and 70 C (noise bench, extracted). Its vref decoupling returns to vssa, so
+the supplies reach the output with a gain of at most 0.18 V/V (supply_gain bench),
 and their noise adds only a few hundredths of a femtocoulomb. With the old decoupling on
 vdda the same supply noise took the tt figure to 0.107 fC. ngspice has no periodic noise
 analysis and its devices are silent in a transient, so this is an estimate from .noise of
@@ -628,7 +639,7 @@ Logic
 
 The logic is SystemVerilog synthesised to sky130_fd_sc_hd: the pump sequencer
 (rtl/pump_ctrl.sv), the counter with its latch and flag (rtl/frame_counter.sv), and both
-together (rtl/tulpix_logic.sv), 107 cells in all (1320 um² of cell area).
+together (rtl/tulpix_logic.sv), 122 cells in all (1435 um² of cell area, yosys with the tt Liberty).
 
 .. list-table::
    :header-rows: 1
@@ -665,8 +676,10 @@ the tt parameters and checks a reset from power-up with every output known, the 
 (30 ns long, at least 50 ns apart), a dark frame, a 15 fC burst, a 0.2 uA frame (latch
 equal to the strobes, charge within 1.5%, no flag), a 0.6 uA frame (near 100 pumps, flag
 set), the next frame clearing the flag while the latch holds the last frame, bursts of 40 fC
-(no flag) and 300 fC (flag), no pump while disabled, and a 216 us frame that saturates the
-count at 4095 with the overflow flag. The stock OpenROAD flow takes the logic to a routed
+(no flag) and 300 fC (flag), bursts of 150 fC and 216.8 fC 100 ns to 300 ns before the end
+sample and of 100 fC and 216.8 fC before the baseline (flag), three more 0.2 uA frames (no
+flag), no pump while disabled, and a 216 us frame that saturates the count at 4095 with the
+overflow flag. The stock OpenROAD flow takes the logic to a routed
 block on sky130hd (flow/), with the slow and fast Liberty corners and a 5% derate.
 
 Layout
@@ -707,8 +720,8 @@ row of 13 unit fingers with a dummy at each end. The pictures are drawn by `make
      - 18 um²
      - 2.6 fF
    * - level
-     - {LEVEL_AREA} um²
-     - {LEVEL_WIRING} fF
+     - 132 um²
+     - 22 fF
 
 .. image:: csa_layout.png
 

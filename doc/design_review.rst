@@ -330,8 +330,8 @@ column, with every analog leaf extracted unless it says schematic.
      - serious
      - A test-charge injector (a 3.2 um MIM from a global test line to the CSA input) gives
        each pixel its gain and package in units of one chip-wide injector charge. The
-       calibrated package spreads by {SIGMA_CAL_TT} where the raw package spreads by {SIGMA_RAW},
-       so the worst rate error plus three sigma is {WORST_PIXEL}. ten_packages prints each
+       calibrated package spreads by 0.12% where the raw package spreads by 0.65%,
+       so the worst rate error plus three sigma is 1.35% (0.93% + 3 x 0.14%). ten_packages prints each
        sample's counted-charge error with the chip's package and gain and with its own
        injector calibration.
      - calibrated_package_sigma (package bench, 30 samples at every corner);
@@ -344,9 +344,13 @@ column, with every analog leaf extracted unless it says schematic.
        breakpoints, the frame deck holds the frame alone (the calibration comes from the
        block run beside it, and the channel waits in reset with its clock stopped), the
        sequencer's flops are clock-gated, the frame's transient runs at reltol 2e-4, and
-       the column clock has 0.5 ns edges. With every block now extracted, a 0.6 uA frame
-       still takes {FRAME_06_WALL} s of wall time under CI's own load, so the frame bench's
-       time-out is 20 minutes instead of 15, and every frame finishes within half of it.
+       the column clock has 0.5 ns edges. The channel benches simulate the extracted
+       blocks with each unit of a multiplied device merged back into one device
+       (scripts/merge_parallel.py, 195 transistors as 108), which took the frames from 92
+       to 73 CPU minutes. The longest frame took {FRAME_06_WALL} s of wall time under CI's
+       own load, within half of its 15 minutes. The flow bench took 195 s there, over half
+       of its 5 minutes, and its time-out is now 8 minutes, because the stock flow's run
+       time is not the project's to cut.
      - The CPU table below, measured in a whole `.ci/run` that loads every core.
    * - R33
      - csa_loop's rebuilt network had a rebuild error of 4.8% to 6.3% with no limit.
@@ -468,6 +472,25 @@ signoff/pending.
 Departures from the plan
 ------------------------
 
+* The chip is calibrated pixel by pixel through a test-charge injector, one of the plan's
+  options, because the CSA's offset gives the raw package a spread of 0.65% and the rate error
+  alone is 0.93% at 0.2 uA, so one package for the chip cannot close 2% at three sigma. The
+  counted-charge frames run the corner's mismatch-free pixel, whose injector calibration is
+  the chip's reference, and take their gain and package from the block run beside them, on
+  the analog level with `pump` from the bench. The mismatch benches (package, ten_packages)
+  calibrate through the injector.
+* The channel benches simulate the extracted blocks with every unit of a multiplied device
+  merged into one device with m and mult (scripts/merge_parallel.py, on the netlists that
+  `signoff extract` writes). The kit's models scale their mismatch by mult, so a merged
+  device draws the spread of its units' mean. The drawn blocks' own configurations simulate
+  the netlists as Magic extracts them. Against the unmerged netlists the tt frame at 0.02 uA
+  counted 0.457% against 0.464% and the package moved by 0.03%.
+* The sequencer's first stage keeps the free clock, while the plan gates all its flops,
+  because its input is the asynchronous comparator.
+* The level detector has no bottom threshold. A package is dumped only after the output
+  passes vth, so the lowest level is about 0.51 V, and a second comparator would take the
+  detector to about 1.5 uA.
+
 * The CSA and the reference buffer are each split into an amplifier leaf (`csa_ota`,
   `refbuf_amp`) and the block around it. A loop can only be broken outside a subcircuit, so
   csa_loop and refbuf_loop rebuild the feedback network around the amplifier with the same
@@ -583,84 +606,74 @@ Departures from the plan
 CPU time
 --------
 
-The whole `.ci/run` on a clean clone took 108.2 CPU minutes (user and sys, which it prints
-at its end) and 18.7 minutes on this 8-core machine, with the CSA, the comparator and the
-pump extracted, the model and the logic bench in the frames, and the flow. On two cores that
-is about 55 minutes of arithmetic, and more with the slowdown of a loaded machine. The run
-was not repeated on two cores. The command benches print the CPU seconds of their ngspice
-runs (cpu_s), measured inside that run with all cores busy. The plain decks are estimated
-from the check times that signoff reports and from single runs.
+The whole `.ci/run` on a clean clone with an empty HOME took {CPU_TOTAL} CPU minutes (user
+and sys, which it prints at its end) and {CPU_WALL} minutes on this 8-core machine, with
+every analog leaf extracted, the model and the logic bench in the frames, and the flow. The
+figures per bench below come from the run before it, which differed only in the planted C_X
+fault and two time-outs, and took 130.9 CPU minutes. Every bench there ran while signoff kept
+every core busy, and the command benches print the CPU seconds of their ngspice runs
+(cpu_s). The wall time of the longest run of each bench is given against half of its
+time-out. The run was not repeated on two cores, where the same arithmetic is about
+65 minutes of wall time.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - runs in a whole sign-off
+     - runs
      - CPU seconds a run
      - CPU minutes in all
-   * - frame at 0.02 uA, with the model's block run
-     - 3
-     - 203 to 222
-     - 10.5
-   * - frame at 0.1 uA
-     - 3
-     - 258 to 276
-     - 13.3
-   * - frame at 0.2 uA, with ss_cold at 70 C
-     - 4
-     - 305 to 359
-     - 22.2
-   * - frame at 0.6 uA
-     - 3
-     - 461 to 484
-     - 23.7
-   * - package
-     - 33 (three corners, 30 samples at tt)
-     - 1.5 to 2.8
-     - 1.2
-   * - ten_packages (reference deck and counting run)
+     - longest wall time, half of the time-out
+   * - frame (13 frames with the model's block run)
+     - 13
+     - 254 (tt, 0.02 uA) to 405 (ss_cold, 0.6 uA)
+     - 73.3
+     - 402 s, 450 s
+   * - ten_packages (chip reference, pixel calibration, count)
      - 10
-     - 56 to 66
-     - 10.3
+     - 95 to 116
+     - 17.6
+     - 117 s, 300 s
    * - pump_cycle (levels deck and ten injections)
      - 2
-     - 104 to 111
-     - 3.6
+     - 159 and 176
+     - 5.6
+     - 186 s, 300 s
    * - power, every logic cell in transistors
      - 1
-     - 610
-     - 10.2
+     - 259
+     - 4.3
+     - 271 s, 900 s
+   * - package (three corners, 30 samples at tt, 10 at ss_cold and ff_hot)
+     - 53
+     - 3 to 6
+     - 4.0
+     - 7 s, 900 s
    * - flow (synthesis to routing and two slack runs)
      - 1
-     - 159
-     - 2.7
-   * - logic bench (Icarus, with a 216 us saturation frame)
+     - 240
+     - 4.0
+     - 195 s, 240 s
+   * - late_burst
+     - 3
+     - 50 to 54
+     - 2.6
+     - 55 s, 150 s
+   * - logic bench (Icarus)
      - 1
-     - about 35
-     - 0.6
-   * - noise, csa_tb, csa_loop, refbuf_loop
-     - 6 each
-     - about 12, 20, 3 and 1.3
-     - about 3.6
-   * - the four drawn-block configurations, faults included
-     - 4
-     - 25 to 100
-     - about 4
-   * - planted faults of signoff/tulpix.toml (package at three corners, logic bench)
-     - 2
-     - about 30 and 35
+     - about 70
      - about 1.2
-   * - builds and tests (`make test`)
-     - 1
-     - about 40
-     - 0.7
+     - 64 s, 90 s
+   * - noise, csa_tb, csa_loop, refbuf_loop, supply_gain, level_tb (plain decks)
+     - 9, 6, 6, 6, 6, 39
+     - about 25, 32, 8, 1, 3 and 3 (wall)
+     - about 8
+     - 32 s, 900 s
+   * - the eight drawn-block configurations, faults included, and `make test`
+     - 8
+     - 20 to 150
+     - about 12
 
-The frames are 70 of the 108 CPU minutes. Two earlier clean runs of nearly the same
-benches (before the counter's pin loads were added, which moved no figure by more than
-0.02 percentage points) took 89.1 and 99.9 CPU minutes, so runs on this machine differ by
-up to about 20%. The model adds a block run of about 4 CPU seconds
-and an Icarus run of about 1 CPU second to each frame, and the counter in d_cosim costs a
-frame about 0.3% more time points once `xtrtol` is set back to 7. The power bench grew from 64
-to 500 to 610 CPU seconds when the counter and latch joined it in transistors. That leaves
-about 40 CPU minutes of the 150. The next lever, if it is needed, is a reltol of 2e-4 in the channel
-runs only, worth 17% of a frame for about 0.04% of package.
+The frames are 73 of the 131 CPU minutes. In the run before the channel benches took the
+extracted blocks with their parallel units merged, they took 92 CPU minutes and the whole
+run 166.0.

@@ -544,7 +544,7 @@ Injector's gain step on top of the bench's test charge
 Stretch pump cycle lost
    The pump cycle at ss_cold and 70 C went from 62.9 ns (release 1) to 64.9 ns with the
    gated sequencer, the grid supplies and the drawn buffer (clean-clone `.ci/run`), and to
-   {PUMP_CYCLE} ns with the level detector on the CSA output and the 0.5 ns clock edges, over
+   66.1 ns with the level detector on the CSA output and the 0.5 ns clock edges, over
    the 65 ns stretch row, which gates nothing. The same run at reltol 1e-4 instead of 2e-4
    gave 65.58 ns, so the tolerance is not the cause. The binding 80 ns row keeps its margin,
    and the loss was not chased further.

@@ -46,37 +46,47 @@ either sample of a frame.
 The figures below come from one `.ci/run` on a clean clone with an empty HOME, from `signoff
 run` on every configuration in signoff/, with every analog leaf extracted from its layout
 (capacitance only, parallel units merged) and the logic in kit cells and Icarus. The last
-line of `signoff/tulpix.toml`'s run was `{TULPIX_VERDICT}`. doc/datasheet.rst gives the same
+line of `signoff/tulpix.toml`'s run was `SIGNOFF OPEN tulpix`. doc/datasheet.rst gives the same
 figures with their sources, and the records on the model.
 
 | row | limit | figure | bench and where |
 |---|---|---|---|
-| counted_charge | at most 2% at every corner | {COUNTED} | frame, tt, ss_cold, ff_hot at 0.02, 0.1 and 0.2 uA |
-| counted_charge_typical | at most 2% | {COUNTED_TT} | frame, tt |
-| counted_charge_slow_hot (project) | at most 2% | {SLOW_HOT} | frame, ss_cold at 70 C, 0.2 uA |
-| flag_rated_frames (project) | no flag | {FLAG_RATED} | frame, every corner, 0.02 to 0.2 uA |
-| flag_late_burst (project) | flag set | {FLAG_LATE} | late_burst, 216.8 fC 250 ns before the end sample, every corner |
-| model_agreement | at most 1% | {AGREEMENT} | frame, every corner at 0.02, 0.2 and 0.6 uA |
-| ten_packages_slow | at most 1 package | {TEN_COUNT} | ten_packages, ss_cold, 10 mismatch samples |
-| ten_packages_chip_charge, ten_packages_pixel_charge (project) | at most 2% | {TEN_CHIP}; {TEN_PIXEL} | ten_packages, ss_cold, 10 mismatch samples |
-| package_sigma | at most 1.5% (stretch 0.5%) | {SIGMA_RAW}, stretch missed | package, tt, 30 mismatch samples |
-| calibrated_package_sigma (project) | at most 0.35% | {SIGMA_CAL_TT} (tt, 30 samples); {SIGMA_CAL_SS}, {SIGMA_CAL_FF} (ss_cold, ff_hot, 10 samples) | package |
-| package_nominal (project) | 16 fC to 24.5 fC | {PKG_TT} fC at tt, {PKG_SS} fC at ss_cold, {PKG_FF} fC at ff_hot | package |
-| csa_noise | at most 0.1 fC | {NOISE_CORNER} | noise with 20 nV/√Hz on vdda and vddd, every corner |
-| csa_noise_temperature (project) | at most 0.1 fC | {NOISE_TEMP} | noise, every corner at -20 C and 70 C |
-| supply_gain_vdda, _vddd, _vssd (project) | at most 0.25 V/V | {SUPPLY_GAIN} | supply_gain, every corner at -20 C and 70 C |
-| pump_cycle | at most 80 ns (stretch 65 ns) | {PUMP_CYCLE_ROW} | pump_cycle, ss_cold at -20 C and 70 C |
-| pump_cycle_input (project) | at most 15 ns | {PUMP_INPUT} | pump_cycle, ss_cold |
-| channel_power | at most 200 uW | {POWER} | power, tt, every logic cell in transistors, clock counted |
-| csa_stability | at least 60 deg | {CSA_PM} | csa_loop, every corner at -20 C and 70 C |
-| csa_reset_stability (project) | at least 60 deg | {CSA_RESET_PM} | csa_loop in reset |
-| csa_loop_rebuild, csa_reset_loop_rebuild (project) | -8% to 8% | {REBUILD} | csa_loop |
-| csa_reset_recovery (project) | at most 10 mV | {RECOVERY} | csa_tb, every corner at -20 C and 70 C |
-| csa_range_low, csa_range_high (project) | bottom at most 0.48 V, top at least 1.05 V | {RANGE} | csa_tb |
-| refbuf_stability | at least 60 deg | {REFBUF_PM} | refbuf_loop, every corner at -20 C and 70 C |
-| level_threshold_rise, _fall, _mismatch, level_supply, level_delay (project) | 1.0 V to 1.05 V, 1 uA, 30 ns | {LEVEL} | level_tb, every corner at -20, 27 and 70 C; 30 samples at tt |
-| logic_bench, logic_reset | no failure, no unknown output | {LOGIC} | logic, Icarus |
-| flow_routed and the four slacks | no violation, no negative slack | {FLOW} | flow, sky130hd, 5% derate |
+| counted_charge | at most 2% at every corner | 0.93% worst (tt, 0.2 uA); 0.72% at ss_cold and 0.78% at ff_hot, 0.2 uA | frame, tt, ss_cold, ff_hot at 0.02, 0.1 and 0.2 uA |
+| counted_charge_typical | at most 2% | 0.03% at 0.1 uA, 0.93% at 0.2 uA | frame, tt |
+| counted_charge_slow_hot (project) | at most 2% | 0.77% | frame, ss_cold at 70 C, 0.2 uA |
+| flag_rated_frames (project) | no flag | clear in all nine rated frames | frame, every corner, 0.02 to 0.2 uA |
+| flag_late_burst (project) | flag set | set at tt, ss_cold and ff_hot | late_burst, 216.8 fC 250 ns before the end sample, every corner |
+| model_agreement | at most 1% | 0.36% worst (tt, 0.2 uA); 0.03% to 0.06% at 0.6 uA | frame, every corner at 0.02, 0.2 and 0.6 uA |
+| ten_packages_slow | at most 1 package | 0.061 packages in every sample | ten_packages, ss_cold, 10 mismatch samples |
+| ten_packages_chip_charge, ten_packages_pixel_charge (project) | at most 2% | 1.20% worst; 0.66% worst | ten_packages, ss_cold, 10 mismatch samples |
+| package_sigma | at most 1.5% (stretch 0.5%) | 0.65%, stretch missed | package, tt, 30 mismatch samples |
+| calibrated_package_sigma (project) | at most 0.35% | 0.12% (tt, 30 samples); 0.13%, 0.14% (ss_cold, ff_hot, 10 samples) | package |
+| package_nominal (project) | 16 fC to 24.5 fC | 19.92 fC at tt, 22.63 fC at ss_cold, 17.50 fC at ff_hot | package |
+| csa_noise | at most 0.1 fC | 0.091 fC worst (ff_hot); 0.085 fC at tt, 0.079 fC at ss_cold | noise with 20 nV/√Hz on vdda and vddd, every corner |
+| csa_noise_temperature (project) | at most 0.1 fC | 0.094 fC worst (ss_cold at 70 C) | noise, every corner at -20 C and 70 C |
+| supply_gain_vdda, _vddd, _vssd (project) | at most 0.25 V/V | vdda 0.18 V/V worst (ff_hot, 70 C), vddd 1.2e-8 V/V, vssd 1.7e-5 V/V | supply_gain, every corner at -20 C and 70 C |
+| pump_cycle | at most 80 ns (stretch 65 ns) | 66.1 ns at 70 C, 63.6 ns at -20 C, stretch missed | pump_cycle, ss_cold at -20 C and 70 C |
+| pump_cycle_input (project) | at most 15 ns | 1.9 ns | pump_cycle, ss_cold |
+| channel_power | at most 200 uW | 182.3 uW (167.0 uW analog, 5.6 uW logic, 9.7 uW clock) | power, tt, every logic cell in transistors, clock counted |
+| csa_stability | at least 60 deg | 71.6 deg worst (tt, -20 C) | csa_loop, every corner at -20 C and 70 C |
+| csa_reset_stability (project) | at least 60 deg | 66.9 deg worst (ff_hot, 70 C) | csa_loop in reset |
+| csa_loop_rebuild, csa_reset_loop_rebuild (project) | -8% to 8% | 4.8% to 6.3% integrating, -1.9% to -1.2% in reset | csa_loop |
+| csa_reset_recovery (project) | at most 10 mV | 3.6 mV worst (ff_hot, 70 C) | csa_tb, every corner at -20 C and 70 C |
+| csa_range_low, csa_range_high (project) | bottom at most 0.48 V, top at least 1.05 V | 0.440 V and 1.090 V worst (ss_cold, 70 C) | csa_tb |
+| refbuf_stability | at least 60 deg | 69.4 deg worst (ff_hot, 70 C) | refbuf_loop, every corner at -20 C and 70 C |
+| level_threshold_rise, _fall, _mismatch, level_supply, level_delay (project) | 1.0 V to 1.05 V, 1 uA, 30 ns | rising 1.030 V to 1.038 V, falling 1.027 V to 1.036 V, mismatch samples 1.022 V to 1.037 V; 0.76 uA at most; 29.5 ns at most (ff_hot, 70 C) | level_tb, every corner at -20, 27 and 70 C; 30 samples at tt |
+| logic_bench, logic_reset | no failure, no unknown output | 0 and 0 | logic, Icarus |
+| flow_routed and the four slacks | no violation, no negative slack | 0 violations; setup 0.87 ns slow, 1.06 ns fast; hold 0.69 ns slow, 0.21 ns fast | flow, sky130hd, 5% derate |
+
+The 0.2 uA frames count low because the CSA input sags by about 17.6 mV per uA of input
+current, so each package is larger in a frame than in the calibration, and the reference
+buffer does not recover fully between pumps. The model takes the sag into account and agrees
+with the transistors to 0.36% there. Every sample of ten_packages counts ten pumps, so its
+figure is the leakage over the count. With the package and gain of the corner's
+mismatch-free pixel, a mismatch sample counts up to 1.20% off, because the CSA's offset
+spreads the raw package by 0.65%. Through its own injector the same samples count within
+0.66%, and the calibrated package spreads by 0.12% to 0.14%, so the worst pixel at three
+sigma counts within 0.93% + 3 x 0.14% = 1.35% at 0.2 uA.
 
 The drawn blocks are judged on their DRC, their LVS and one row on their extracted
 netlists, in configurations of their own (same `.ci/run`), whose last lines were all
@@ -85,14 +95,14 @@ supply to supply included.
 
 | configuration | row | figure (tt, ss_cold, ff_hot) | area | wiring |
 |---|---|---|---|---|
-| signoff/comparator.toml | delay, at most 12 ns | {B_COMPARATOR} | 386 um² | 46 fF |
-| signoff/pump.toml | package, 16 fC to 24.5 fC | {B_PUMP} | 862 um² | 85 fF |
-| signoff/csa_ota.toml | phase_margin, at least 60 deg | {B_CSA_OTA} | 3694 um² | 288 fF |
-| signoff/csa.toml | settling, at most 40 ns | {B_CSA} | 6432 um² | 378 fF |
-| signoff/refbuf.toml | rate_error, at most 5 mV | {B_REFBUF} | 1904 um² | 344 fF |
-| signoff/bias.toml | output_error, at most 3% | {B_BIAS} | 289 um² | 29 fF |
-| signoff/injector.toml | charge_per_volt, 18 fF to 30 fF | {B_INJECTOR} | 18 um² | 2.6 fF |
-| signoff/level.toml | threshold_rise, 1.0 V to 1.05 V | {B_LEVEL} | 132 um² | 22 fF |
+| signoff/comparator.toml | delay, at most 12 ns | 8.03, 9.11, 6.36 ns | 386 um² | 46 fF |
+| signoff/pump.toml | package, 16 fC to 24.5 fC | 19.92, 22.63, 17.48 fC | 862 um² | 85 fF |
+| signoff/csa_ota.toml | phase_margin, at least 60 deg | 71.8, 72.0, 72.3 deg | 3694 um² | 288 fF |
+| signoff/csa.toml | settling, at most 40 ns | 31.0, 29.2, 33.6 ns | 6432 um² | 378 fF |
+| signoff/refbuf.toml | rate_error, at most 5 mV | 3.16, 3.11, 3.04 mV | 1904 um² | 344 fF |
+| signoff/bias.toml | output_error, at most 3% | 1.40%, 0.03%, 2.52% | 289 um² | 29 fF |
+| signoff/injector.toml | charge_per_volt, 18 fF to 30 fF | 23.6, 27.6, 20.0 fF | 18 um² | 2.6 fF |
+| signoff/level.toml | threshold_rise, 1.0 V to 1.05 V | 1.031, 1.030, 1.038 V | 132 um² | 22 fF |
 
 Five faults are planted in copies of the project. signoff/pump.toml drives the precharge
 switch on the wrong phase, which the package row catches, and leaves the dummy switch's gate
@@ -233,7 +243,7 @@ into doc/ with the records in doc/records/. This is kept out of CI:
 ## Model
 
 model/ holds the real-number SystemVerilog model of the channel: one module for each analog
-block (sensor, CSA, comparator, pump) with real-valued nets, around the logic RTL itself. It
+block (sensor, CSA, comparator, pump, level detector) with real-valued nets, around the logic RTL itself. It
 runs in Icarus. Its parameters come from a block deck that the frame bench simulates at its
 own corner (tulpix/model.py), and the frame bench runs it on the transistor frame's pulses
 and clock phase and prints model_agreement_pct. The logic bench (benches/logic_bench.sv) is
