@@ -347,10 +347,11 @@ column, with every analog leaf extracted unless it says schematic.
        the column clock has 0.5 ns edges. The channel benches simulate the extracted
        blocks with each unit of a multiplied device merged back into one device
        (scripts/merge_parallel.py, 195 transistors as 108), which took the frames from 92
-       to 73 CPU minutes. The longest frame took {FRAME_06_WALL} s of wall time under CI's
-       own load, within half of its 15 minutes. The flow bench took 195 s there, over half
-       of its 5 minutes, and its time-out is now 8 minutes, because the stock flow's run
-       time is not the project's to cut.
+       to 66 CPU minutes. Under CI's own load the 0.6 uA frames still took 382 s to 463 s of
+       wall time in two clean-clone runs, at or just over half of the frame bench's former
+       15 minutes, so its time-out is 20 minutes. The flow bench took 186 s to 214 s there,
+       over half of its former 5 minutes, and its time-out is 8 minutes, because the stock
+       flow's run time is not the project's to cut.
      - The CPU table below, measured in a whole `.ci/run` that loads every core.
    * - R33
      - csa_loop's rebuilt network had a rebuild error of 4.8% to 6.3% with no limit.
@@ -606,15 +607,14 @@ Departures from the plan
 CPU time
 --------
 
-The whole `.ci/run` on a clean clone with an empty HOME took {CPU_TOTAL} CPU minutes (user
-and sys, which it prints at its end) and {CPU_WALL} minutes on this 8-core machine, with
-every analog leaf extracted, the model and the logic bench in the frames, and the flow. The
-figures per bench below come from the run before it, which differed only in the planted C_X
-fault and two time-outs, and took 130.9 CPU minutes. Every bench there ran while signoff kept
-every core busy, and the command benches print the CPU seconds of their ngspice runs
-(cpu_s). The wall time of the longest run of each bench is given against half of its
-time-out. The run was not repeated on two cores, where the same arithmetic is about
-65 minutes of wall time.
+The whole `.ci/run` on a clean clone with an empty HOME took 121.7 CPU minutes (user and
+sys, which it prints at its end) and 19.7 minutes on this 8-core machine, with every analog
+leaf extracted, the model and the logic bench in the frames, and the flow. Every bench ran
+while signoff kept every core busy, and the command benches print the CPU seconds of their
+ngspice runs (cpu_s). The wall time of the longest run of each bench is given against half
+of its time-out. The time-outs were then 15 minutes for the frame bench and 8 for the flow;
+the frame bench's is now 20 minutes. The run was not repeated on two cores, where the same
+arithmetic is about 61 minutes of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -626,54 +626,56 @@ time-out. The run was not repeated on two cores, where the same arithmetic is ab
      - longest wall time, half of the time-out
    * - frame (13 frames with the model's block run)
      - 13
-     - 254 (tt, 0.02 uA) to 405 (ss_cold, 0.6 uA)
-     - 73.3
-     - 402 s, 450 s
+     - 187 (tt, 0.02 uA) to 461 (tt, 0.6 uA)
+     - 65.7
+     - 463 s, 600 s
    * - ten_packages (chip reference, pixel calibration, count)
      - 10
-     - 95 to 116
-     - 17.6
-     - 117 s, 300 s
+     - 79 to 106
+     - 15.0
+     - 107 s, 300 s
    * - pump_cycle (levels deck and ten injections)
      - 2
-     - 159 and 176
-     - 5.6
-     - 186 s, 300 s
+     - 182 and 189
+     - 6.2
+     - 196 s, 300 s
    * - power, every logic cell in transistors
      - 1
-     - 259
-     - 4.3
-     - 271 s, 900 s
+     - 287
+     - 4.8
+     - 297 s, 900 s
    * - package (three corners, 30 samples at tt, 10 at ss_cold and ff_hot)
      - 53
      - 3 to 6
-     - 4.0
-     - 7 s, 900 s
+     - 3.9
+     - 6 s, 900 s
    * - flow (synthesis to routing and two slack runs)
      - 1
-     - 240
-     - 4.0
-     - 195 s, 240 s
+     - 224
+     - 3.7
+     - 186 s, 240 s
    * - late_burst
      - 3
-     - 50 to 54
-     - 2.6
-     - 55 s, 150 s
+     - 67 to 75
+     - 3.5
+     - 80 s, 150 s
    * - logic bench (Icarus)
      - 1
-     - about 70
-     - about 1.2
-     - 64 s, 90 s
+     - not printed
+     - about 1.1
+     - 67 s, 90 s
    * - noise, csa_tb, csa_loop, refbuf_loop, supply_gain, level_tb (plain decks)
      - 9, 6, 6, 6, 6, 39
-     - about 25, 32, 8, 1, 3 and 3 (wall)
-     - about 8
-     - 32 s, 900 s
+     - not printed
+     - about 6
+     - 23 s, 900 s
    * - the eight drawn-block configurations, faults included, and `make test`
      - 8
      - 20 to 150
      - about 12
+     -
 
-The frames are 73 of the 131 CPU minutes. In the run before the channel benches took the
+The frames are 66 of the 122 CPU minutes. In a run before the channel benches took the
 extracted blocks with their parallel units merged, they took 92 CPU minutes and the whole
-run 166.0.
+run 166.0. The run between, with the planted C_X fault still uncaught, took 130.9 CPU
+minutes, and its longest frame 402 s of wall time.

@@ -579,6 +579,25 @@ Frames dearer with every block drawn
    has 0.5 ns edges (8% less CPU in a short frame deck), and the frame and the count of
    ten_packages run at reltol 3e-4 (2e-4 saved 20% against 1e-4 in a short frame deck, and
    the tt frames at 0.2 and 0.6 uA counted within 0.04% of their charge at 2e-4). The power
-   bench averages 0.3 us to 0.8 us. Two other levers were tried in a short frame deck and
-   dropped: ngspice's device bypass changed the CSA output by 0.18 V, and a sine clock
-   through a kit clock buffer, which sets no breakpoints, took 49% more CPU.
+   bench averages 0.3 us to 0.8 us. With the level detector drawn as well, the next
+   clean-clone run still took 166.0 CPU minutes, 92 of them in the frames. The channel
+   benches now simulate the extracted blocks with each unit of a multiplied device merged
+   into one device (195 transistors as 108), and the following run took 130.9 CPU minutes,
+   73 in the frames, with the longest frame at 402 s of wall time, and the next one 121.7
+   CPU minutes with the longest frame at 463 s, just over half of the frame bench's
+   15-minute time-out, which is now 20 minutes. Two other levers were
+   tried in a short frame deck and dropped: ngspice's device bypass changed the CSA output
+   by 0.18 V, and a sine clock through a kit clock buffer, which sets no breakpoints, took
+   49% more CPU.
+
+Planted C_X fault lost to the merged netlists
+   The planted fault that draws C_X at 2.6 um left its top plate off its strap, so the pump
+   no longer matched its schematic. `signoff extract` refuses such a layout, so the fault's
+   copy kept the clean pump's merged netlist and package_nominal stayed met. The fault now
+   sizes C_X at 2.6 um in the schematic and the layout alike and moves the strap to reach
+   it, which reads 14.6 fC at tt (package, on the fault's copy).
+
+Flow over half of its time-out
+   Under CI's own load the flow bench took 195 s and 214 s of wall time in two runs, over
+   half of its 5-minute time-out. The stock flow's run time is not the project's to cut, so
+   its time-out is 8 minutes.

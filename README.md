@@ -46,7 +46,7 @@ either sample of a frame.
 The figures below come from one `.ci/run` on a clean clone with an empty HOME, from `signoff
 run` on every configuration in signoff/, with every analog leaf extracted from its layout
 (capacitance only, parallel units merged) and the logic in kit cells and Icarus. The last
-line of `signoff/tulpix.toml`'s run was `SIGNOFF OPEN tulpix`. doc/datasheet.rst gives the same
+line of `signoff/tulpix.toml`'s run was `SIGNOFF PASS tulpix`. doc/datasheet.rst gives the same
 figures with their sources, and the records on the model.
 
 | row | limit | figure | bench and where |
@@ -111,8 +111,8 @@ reference diode with their drain open in the layout, which LVS catches.
 signoff/tulpix.toml draws C_X at 2.6 um, which takes the package (a parameter of the model)
 to about 3 fC and is caught by package_nominal, and loads the sequencer's count with 1
 instead of 2 after a pump, which the logic bench catches as pumps 40 ns apart. The whole
-`.ci/run` took {CPU_TOTAL} CPU minutes ({CPU_WALL} minutes on eight cores), of which the 13
-frames took {CPU_FRAMES}. signoff/pending lists the parts of release 2 that are not built
+`.ci/run` took 121.7 CPU minutes (19.7 minutes on eight cores), of which the 13
+frames took 66. signoff/pending lists the parts of release 2 that are not built
 yet (the residual ADC and continuous frames).
 
 ## Blocks
