@@ -514,7 +514,7 @@ Guard rings against the MIM keep-out
 
 Resistor marker lost on a second write
    Magic dropped the rpm layer of the buffer's poly resistor on the second `gds write` of a
-   cell in one session, so RZ extracted as a generic poly resistor and LVS failed.
+   cell in one Magic run, so RZ extracted as a generic poly resistor and LVS failed.
    layout/refbuf.tcl now writes the amplifier, clears memory and reads it back from its GDS
    before it builds the buffer around it.
 
