@@ -75,7 +75,7 @@ C_X from the buffer. vref, the CSA's reference input, carries no current.
 
 The package is not trimmed. It moves with the MIM corner (19.92 fC at tt, 22.63 fC at
 ss_cold, 17.50 fC at ff_hot) and spreads by 0.65% (one sigma, tt) from pixel to
-pixel, mostly through the CSA's input offset (about 4.4 mV sigma over the 0.7 V span). That
+pixel, mostly through the CSA's input offset, which the 0.7 V span of C_X divides. That
 spread is too large for one calibration per chip: a pixel three sigma out would count
 0.93% + 3 x 0.65% = 2.9% off at 0.2 uA. Each pixel is therefore calibrated through its own
 test-charge injector (see Calibration).
@@ -96,12 +96,12 @@ Q_inj itself is taken once per chip against a known charge (the benches use the 
 pixel of the corner). The CSA's offset, the buffer's offset and C_X's mismatch then drop out,
 and what is left is the injector's own mismatch and the pixel-to-pixel difference of the two
 injections' dynamics. Over 30 fixed-seed mismatch samples the calibrated package spreads by
-0.12% at tt, and by 0.13% and 0.14% at ss_cold and ff_hot (10
-samples each; package bench, extracted). With the worst error of the rated frames
-(0.93%, tt at 0.2 uA) the worst pixel at three sigma counts within 1.35% (0.93% + 3 x 0.14%) at 0.2 uA. Without
+0.12% at tt, and by 0.13% and 0.14% at ss_cold and ff_hot (10 samples each; package bench,
+extracted). With the worst error of the rated frames (0.93%, tt at 0.2 uA) the worst pixel
+at three sigma counts within 1.35% (0.93% + 3 x 0.14%) at 0.2 uA. Without
 the injector, with the package and gain of the corner's mismatch-free pixel for every pixel,
-the ten mismatch samples of ten_packages count 1.20% worst at worst (ss_cold), and
-0.66% worst with their own injector calibration.
+the ten mismatch samples of ten_packages count within 1.20% (ss_cold), and within 0.66%
+with their own injector calibration.
 
 Ports
 -----
