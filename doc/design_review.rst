@@ -347,8 +347,8 @@ column, with every analog leaf extracted unless it says schematic.
        the column clock has 0.5 ns edges. The channel benches simulate the extracted
        blocks with each unit of a multiplied device merged back into one device
        (scripts/merge_parallel.py, 195 transistors as 108), which took the frames from 92
-       to 66 CPU minutes. Under CI's own load the 0.6 uA frames still took 382 s to 463 s of
-       wall time in two clean-clone runs, at or just over half of the frame bench's former
+       to 66 CPU minutes. Under CI's own load the 0.6 uA frames still took 382 s to 474 s of
+       wall time in three clean-clone runs, at or just over half of the frame bench's former
        15 minutes, so its time-out is 20 minutes. The flow bench took 186 s to 214 s there,
        over half of its former 5 minutes, and its time-out is 8 minutes, because the stock
        flow's run time is not the project's to cut.
@@ -678,4 +678,5 @@ arithmetic is about 61 minutes of wall time.
 The frames are 66 of the 122 CPU minutes. In a run before the channel benches took the
 extracted blocks with their parallel units merged, they took 92 CPU minutes and the whole
 run 166.0. The run between, with the planted C_X fault still uncaught, took 130.9 CPU
-minutes, and its longest frame 402 s of wall time.
+minutes, and its longest frame 402 s of wall time. A last run of the same design with the
+frame bench's 20 minutes took 134.7 CPU minutes and its longest frame 474 s.
