@@ -868,8 +868,10 @@ def test_injector_calibration_error_follows_the_chip_charge_in_both_directions()
 
     waves, pulses = injector_case(injector_charge=7.5e-15)
     result = injector.CALIBRATION.measure(waves, pulses)
-    assert injector.calibration_error_pct(result, 7.5e-15 * 1.01) == close(1.0, abs=0.05)
-    assert injector.calibration_error_pct(result, 7.5e-15 * 0.98) == close(-2.0, abs=0.05)
+    for scale in (1.01, 0.98):
+        gain, package = result.calibrated(7.5e-15 * scale)
+        assert package / result.package == close(scale, rel=5e-4)
+        assert gain / result.gain == close(scale, rel=5e-4)
 
 
 def test_injector_step_of_the_wrong_sign_is_refused():

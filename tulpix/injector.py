@@ -11,7 +11,7 @@ from dataclasses import dataclass
 
 from . import bench, protocol
 from .bench import TEST_REST
-from .measure import (MeasurementError, check_linear, count_edges, error_pct, logged_value,
+from .measure import (MeasurementError, check_linear, count_edges, logged_value,
                       logic_threshold, package, residual_gain, step)
 from .sensor import Pulses
 
@@ -115,12 +115,6 @@ class Calibration:
         return Result(gain=gain, package=package(gain, injected, current_step),
                       injector_charge=gain * step_gain, step_gain=step_gain,
                       step_pump=step_pump)
-
-
-def calibration_error_pct(pixel, chip_injector_charge):
-    """Error of the package that a pixel reports with the chip's injector charge, in percent."""
-    _, reported = pixel.calibrated(chip_injector_charge)
-    return error_pct(reported, pixel.package)
 
 
 CALIBRATION = Calibration()
