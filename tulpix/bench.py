@@ -154,17 +154,27 @@ def run(name, tracks, pulses, stop, probes=None, workdir=None, top=None, lines=(
     deck.write_text("\n".join(text) + "\n")
     if data.exists():
         data.unlink()
+    output, cpu = simulate(deck, workdir)
+    check_event_log(output)
+    return load_wrdata(data, list(probes)), cpu
+
+
+def simulate(deck, workdir):
+    """Run ngspice on a deck; returns what it printed and the CPU seconds that it took.
+
+    The log goes beside the deck, as NAME.log for NAME.sp.
+    """
     started = os.times()
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir,
                             capture_output=True, text=True)
     finished = os.times()
-    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
+    output = result.stdout + result.stderr
+    deck.with_suffix(".log").write_text(output)
     if result.returncode != 0:
         raise MeasurementError(f"ngspice failed on {deck} (exit {result.returncode})")
-    check_event_log(result.stdout + result.stderr)
     cpu = (finished.children_user - started.children_user
            + finished.children_system - started.children_system)
-    return load_wrdata(data, list(probes)), cpu
+    return output, cpu
 
 
 def run_block(name, tracks, pulses, stop, **options):

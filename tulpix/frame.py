@@ -10,10 +10,14 @@ from . import bench, model, protocol
 FRAME_RELTOL = 3e-4
 
 
-def measure(pulses):
+def measure(pulses, lines=(), watch=None):
+    """Count a frame of `pulses`; `lines` go into the channel deck alone, and the net `watch`
+    of the channel deck is reported at the frame's start and end."""
     vdd = float(bench.environment("VDD"))
     probes = dict(bench.PROBES)
     probes.update({name: f"v({name})" for name in protocol.COUNT_BITS + protocol.FLAGS})
+    if watch:
+        probes["watch"] = f"v({watch})"
 
     # the transistor frame and the block run side by side
     # The block run calibrates the same analog level at the same corner, with `pump` from
@@ -22,7 +26,7 @@ def measure(pulses):
         channel = pool.submit(bench.run, "frame", protocol.channel_frame_tracks(),
                               pulses.after(protocol.CALIBRATION.end), protocol.LATCH_READ[1],
                               probes=probes, clock_start=protocol.CLOCK_START,
-                              reltol=FRAME_RELTOL)
+                              reltol=FRAME_RELTOL, lines=lines)
         block = pool.submit(model.run_block)
         waves, cpu = channel.result()
         parameters, cpu_block = block.result()
@@ -34,7 +38,11 @@ def measure(pulses):
                                                      overrange)
     modelled, latched = model.frame(parameters, pulses, bench.environment("DIR"))
 
+    watched = {}
+    if watch:
+        watched = {"watch_start_v": waves["watch"][0], "watch_end_v": waves["watch"][-1]}
     return {
+        **watched,
         "charge_error_pct": abs(error),
         "signed_error_pct": error,
         "model_agreement_pct": model.agreement_pct(modelled, counted),
