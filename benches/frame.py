@@ -8,10 +8,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tulpix import bench, frame, protocol  # noqa: E402
 
+# one fixed pulse train for each mean current
+SEEDS = {2e-8: 2001, 1e-7: 1001, 2e-7: 2002, 6e-7: 6001}
+
 
 def measure():
     current = float(bench.environment("IIN"))
-    return frame.measure(protocol.frame_pulses(current, protocol.FRAME_SEEDS.get(current, 7)))
+    return frame.measure(protocol.frame_pulses(current, SEEDS.get(current, 7)))
 
 
 if __name__ == "__main__":

@@ -1,65 +1,91 @@
 #!/usr/bin/env python3
-"""Tulpix power-up check: a frame and a calibration taken at the end of the power-up wait.
+"""Tulpix power-up check: frames and a calibration taken at the end of the power-up wait.
 
 At the end of the wait the CSA's filtered mirror gate may still lie the power-up bench's
 tolerance above its operating point, on the side from which it settles, where the amplifier's
-tail current is short. Each run below holds the node there in its operating point (.ic,
-released for the transient). The node's time constant is milliseconds where the wait is long,
-so it stays there through the run, which the run's own trace of the node shows.
+tail current is short. The runs below hold the node there in their operating point (.ic,
+released for the transient). Its time constant is milliseconds where the wait is long, so it
+stays there through each run, which the runs' own traces of the node show.
 
-- frame: a 5 us frame at 0.2 uA, the frame bench's pulse train, counted with the gain and
-  package of the settled block run, as the first frame after the wait.
-- calibration: the injector's calibration with the node held, against the same calibration
-  settled, as a calibration taken at the end of the wait and used once the bias has settled.
+- calibration: the injector's calibration on the analog level with the node held, against
+  the same calibration settled, as a calibration taken at the end of the wait and used once
+  the bias has settled.
+- frames: the model's block run on the analog level with the node held gives the frames'
+  behaviour. Ten 5 us frames at 0.2 uA are run on the model with it and counted with the gain
+  and package of the settled block run, as first frames after the wait. The same frames with
+  the settled block run's own parameters are printed beside them.
 """
 
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tulpix import bench, frame, injector, powerup, protocol  # noqa: E402
-from tulpix.measure import MeasurementError, load_wrdata  # noqa: E402
+from tulpix import bench, injector, model, powerup, protocol, records  # noqa: E402
+from tulpix.measure import MeasurementError, error_pct, load_wrdata, worst  # noqa: E402
 
 CURRENT = 2e-7
+# the rate record's ten pulse trains
+SEEDS = records.RATE_SEEDS
+
+
+def held_trace(path, names):
+    return load_wrdata(path, names)["watch"]
 
 
 def measure():
+    started = os.times()
     workdir = Path(bench.environment("DIR"))
-    levels, _, cpu = powerup.settled(workdir)
+    levels, _, _ = powerup.settled(workdir)
     path, _ = powerup.probes()
     held = levels["filter"] + powerup.FILTER_TOLERANCE
-    probes = dict(bench.BLOCK_PROBES, filter=f"v({path})")
+    hold = [f".ic v({path})={held:.6f}"]
+    probes = dict(bench.BLOCK_PROBES, watch=f"v({path})")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        calibrations = [pool.submit(injector.run, name, probes=probes, lines=lines)
-                        for name, lines in [("calibration_settled", ()),
-                                            ("calibration_held", [f".ic v({path})={held:.6f}"])]]
-        (settled, cpu_settled), (early, cpu_early) = (job.result() for job in calibrations)
-    counted = frame.measure(protocol.frame_pulses(CURRENT, protocol.FRAME_SEEDS[CURRENT]),
-                            lines=[f".ic v(xchannel.{path})={held:.6f}"],
-                            watch=f"xchannel.{path}")
-    trace = load_wrdata(workdir / "calibration_held.data", list(probes))["filter"]
-    ends = {"calibration_filter_start_v": trace[0], "calibration_filter_end_v": trace[-1],
-            "frame_filter_start_v": counted["watch_start_v"],
-            "frame_filter_end_v": counted["watch_end_v"]}
+        jobs = [pool.submit(injector.run, "calibration_settled", probes=probes),
+                pool.submit(injector.run, "calibration_held", probes=probes, lines=hold),
+                pool.submit(model.run_block, workdir, "block_settled"),
+                pool.submit(model.run_block, workdir, "block_held", hold, path)]
+        (settled, _), (early, _), (behaviour, _), (unsettled, _) = (job.result() for job in jobs)
+
+    traces = {
+        "calibration": held_trace(workdir / "calibration_held.data", list(probes)),
+        "block": held_trace(workdir / "block_held.data", list(dict(model.PROBES, watch=""))),
+    }
+    ends = {}
+    for run, trace in traces.items():
+        ends[f"{run}_filter_start_v"], ends[f"{run}_filter_end_v"] = trace[0], trace[-1]
     for where, level in ends.items():
         if abs(level - held) > powerup.FILTER_TOLERANCE / 2:
             raise MeasurementError(f"{where} is {level:.4f} V, not held at {held:.4f} V")
+
+    program = model.compile_model(workdir)
+    first, reference = [], []
+    for seed in SEEDS:
+        pulses = protocol.frame_pulses(CURRENT, seed)
+        injected = protocol.frame_injected(pulses)
+        counted, _ = model.frame(unsettled, pulses, workdir, program, calibration=behaviour)
+        first.append(error_pct(counted, injected))
+        counted, _ = model.frame(behaviour, pulses, workdir, program)
+        reference.append(error_pct(counted, injected))
 
     package, gain, shift = powerup.calibration_shift(settled, early)
     return {
         "filter_settled_v": levels["filter"],
         "filter_held_v": held,
         **ends,
-        "frame_error_pct": counted["charge_error_pct"],
-        "frame_signed_error_pct": counted["signed_error_pct"],
-        "frame_pumps": counted["pumps"],
+        "frame_error_pct": worst(abs(error) for error in first),
+        "settled_frame_error_pct": worst(abs(error) for error in reference),
+        "frame_shift_pct": worst(abs(a - b) for a, b in zip(first, reference)),
+        "held_package_shift_pct": 100 * (unsettled["package"] / behaviour["package"] - 1),
+        "held_gain_shift_pct": 100 * (unsettled["gain"] / behaviour["gain"] - 1),
         "calibration_package_shift_pct": package,
         "calibration_gain_shift_pct": gain,
         "calibration_shift_pct": shift,
-        "cpu_s": cpu + cpu_settled + cpu_early + counted["cpu_s"],
+        "cpu_s": records.cpu_since(started),
     }
 
 

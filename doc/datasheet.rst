@@ -13,9 +13,10 @@ capacitor can stay small (about 105 fF) and the residual resolves a 20 keV photo
 with 0.09 fC of noise, supply noise included.
 
 The channel sustains 0.2 uA of mean input current, a mean pump rate of 10 MHz, and counts
-that to within 1% over a 5 us frame at every corner. The CSA absorbs the Poisson bursts in
-between pumps. Beyond its maximum rate (about 0.3 uA at ff_hot to 0.4 uA at ss_cold) the count reads low, and
-the overrange flag says so.
+that to within 1% over a 5 us frame at every corner, with the pixel calibrated at the supply
+and temperature of its frames (within 1.35% for a pixel three sigma out, see Calibration).
+The CSA absorbs the Poisson bursts in between pumps. Beyond its maximum rate (about 0.3 uA
+at ff_hot to 0.4 uA at ss_cold) the count reads low, and the overrange flag says so.
 
 .. code-block:: text
 
@@ -91,6 +92,9 @@ step is (2 Q_inj - Q_pkg) / G. Each pixel thus measures its gain and its package
 one injector charge Q_inj for the whole chip:
 
 ``G = Q_inj / step_gain``  and  ``Q_pkg = Q_inj (2 - step_pump / step_gain)``
+
+The package and the gain move with supply and temperature, so each pixel is calibrated at the
+supply and temperature of its frames.
 
 Q_inj itself is taken once per chip against a known charge (the benches use the mismatch-free
 pixel of the corner). The CSA's offset, the buffer's offset and C_X's mismatch then drop out,

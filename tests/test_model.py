@@ -143,3 +143,15 @@ def test_level_parameters_refuse_a_detector_that_never_switches():
         model.level_parameters(time, out, np.zeros_like(time), start)
     with pytest.raises(MeasurementError):
         model.level_parameters(time, out, np.full_like(time, 1.8), start)
+
+
+def test_frame_counts_with_the_calibration_given(monkeypatch, tmp_path):
+    # a model run that latched ten pumps and moved the output by 50 mV between the samples
+    monkeypatch.setattr(model, "run_model",
+                        lambda *arguments: ([0.60, 0.65], {"count": 10, "overrange": 0}))
+    behaviour = {"package": 20.0, "gain": 100.0}
+    own, _ = model.frame(behaviour, Pulses(), tmp_path, program="unused")
+    assert own == pytest.approx(10 * 20e-15 + 100e-15 * 0.05, rel=1e-9)
+    other, _ = model.frame(behaviour, Pulses(), tmp_path, program="unused",
+                           calibration={"package": 22.0, "gain": 110.0})
+    assert other == pytest.approx(10 * 22e-15 + 110e-15 * 0.05, rel=1e-9)

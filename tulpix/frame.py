@@ -10,14 +10,10 @@ from . import bench, model, protocol
 FRAME_RELTOL = 3e-4
 
 
-def measure(pulses, lines=(), watch=None):
-    """Count a frame of `pulses`; `lines` go into the channel deck alone, and the net `watch`
-    of the channel deck is reported at the frame's start and end."""
+def measure(pulses):
     vdd = float(bench.environment("VDD"))
     probes = dict(bench.PROBES)
     probes.update({name: f"v({name})" for name in protocol.COUNT_BITS + protocol.FLAGS})
-    if watch:
-        probes["watch"] = f"v({watch})"
 
     # the transistor frame and the block run side by side
     # The block run calibrates the same analog level at the same corner, with `pump` from
@@ -26,7 +22,7 @@ def measure(pulses, lines=(), watch=None):
         channel = pool.submit(bench.run, "frame", protocol.channel_frame_tracks(),
                               pulses.after(protocol.CALIBRATION.end), protocol.LATCH_READ[1],
                               probes=probes, clock_start=protocol.CLOCK_START,
-                              reltol=FRAME_RELTOL, lines=lines)
+                              reltol=FRAME_RELTOL)
         block = pool.submit(model.run_block)
         waves, cpu = channel.result()
         parameters, cpu_block = block.result()
@@ -38,11 +34,7 @@ def measure(pulses, lines=(), watch=None):
                                                      overrange)
     modelled, latched = model.frame(parameters, pulses, bench.environment("DIR"))
 
-    watched = {}
-    if watch:
-        watched = {"watch_start_v": waves["watch"][0], "watch_end_v": waves["watch"][-1]}
     return {
-        **watched,
         "charge_error_pct": abs(error),
         "signed_error_pct": error,
         "model_agreement_pct": model.agreement_pct(modelled, counted),

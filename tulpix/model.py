@@ -176,12 +176,16 @@ def level_parameters(time, out, above, start):
     return threshold, rise_delay, fall_delay
 
 
-def run_block(workdir=None):
-    """The block run at the bench's corner; returns the parameters and its CPU seconds."""
+def run_block(workdir=None, name="model_parameters", lines=(), watch=None):
+    """The block run at the bench's corner; returns the parameters and its CPU seconds.
+
+    `lines` go into the deck, and the net `watch` is written beside the probes as "watch".
+    """
     start = protocol.CALIBRATION.end
     tracks, pulses, fall = block_sequence(start)
-    waves, cpu = bench.run_block("model_parameters", tracks, pulses, start + LENGTH,
-                                 workdir=workdir, lines=[fall], probes=PROBES)
+    probes = dict(PROBES, watch=f"v({watch})") if watch else PROBES
+    waves, cpu = bench.run_block(name, tracks, pulses, start + LENGTH, workdir=workdir,
+                                 lines=[fall, *lines], probes=probes)
     return block_parameters(waves, pulses, start), cpu
 
 
@@ -270,14 +274,19 @@ def run_model(parameters, pulses, tracks, samples, stop, workdir, program=None):
     return parse_run(result.stdout, samples)
 
 
-def frame(parameters, pulses, workdir, program=None):
-    """The model's counted charge (C) over the frame, read as the transistors' is, with its count."""
+def frame(parameters, pulses, workdir, program=None, calibration=None):
+    """The model's counted charge (C) over the frame, read as the transistors' is, with its count.
+
+    The count and the residual are read with the gain and package of `calibration`, which are
+    the frame's own parameters unless given.
+    """
     tracks = protocol.frame_tracks()
     samples = [protocol.BASELINE, protocol.FRAME_END]
     values, latched = run_model(parameters, pulses, tracks, samples, protocol.LATCH_READ[1],
                                 workdir, program)
-    counted = counted_charge(latched["count"], parameters["package"] * 1e-15,
-                             parameters["gain"] * 1e-15, values[1] - values[0])
+    calibration = calibration or parameters
+    counted = counted_charge(latched["count"], calibration["package"] * 1e-15,
+                             calibration["gain"] * 1e-15, values[1] - values[0])
     return counted, latched
 
 

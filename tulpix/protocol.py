@@ -154,10 +154,6 @@ def channel_frame_tracks():
 CLOCK_START = FRAME_RESET
 
 
-# one fixed pulse train for each mean current of the frame benches
-FRAME_SEEDS = {2e-8: 2001, 1e-7: 1001, 2e-7: 2002, 6e-7: 6001}
-
-
 def frame_pulses(mean_current, seed):
     pulses = CALIBRATION.pulses()
     pulses.poisson(FRAME_RESET, FRAME_END + 10 * NS, mean_current, seed)
