@@ -31,17 +31,13 @@ CURRENT = 2e-7
 SEEDS = records.RATE_SEEDS
 
 
-def held_trace(path, names):
-    return load_wrdata(path, names)["watch"]
-
-
 def measure():
     started = os.times()
     workdir = Path(bench.environment("DIR"))
     levels, _, _ = powerup.settled(workdir)
     path, _ = powerup.probes()
-    held = levels["filter"] + powerup.FILTER_TOLERANCE
-    hold = [f".ic v({path})={held:.6f}"]
+    held_level = levels["filter"] + powerup.FILTER_TOLERANCE
+    hold = [f".ic v({path})={held_level:.6f}"]
     probes = dict(bench.BLOCK_PROBES, watch=f"v({path})")
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -49,39 +45,41 @@ def measure():
                 pool.submit(injector.run, "calibration_held", probes=probes, lines=hold),
                 pool.submit(model.run_block, workdir, "block_settled"),
                 pool.submit(model.run_block, workdir, "block_held", hold, path)]
-        (settled, _), (early, _), (behaviour, _), (unsettled, _) = (job.result() for job in jobs)
+        ((calibration_settled, _), (calibration_held, _), (block_settled, _),
+         (block_held, _)) = (job.result() for job in jobs)
 
-    traces = {
-        "calibration": held_trace(workdir / "calibration_held.data", list(probes)),
-        "block": held_trace(workdir / "block_held.data", list(dict(model.PROBES, watch=""))),
-    }
+    # the held runs' own traces of the node, at their first and last time points
+    traces = {"calibration": load_wrdata(workdir / "calibration_held.data", list(probes)),
+              "block": load_wrdata(workdir / "block_held.data", [*model.PROBES, "watch"])}
     ends = {}
-    for run, trace in traces.items():
-        ends[f"{run}_filter_start_v"], ends[f"{run}_filter_end_v"] = trace[0], trace[-1]
+    for run, waves in traces.items():
+        ends[f"{run}_filter_start_v"] = waves["watch"][0]
+        ends[f"{run}_filter_end_v"] = waves["watch"][-1]
     for where, level in ends.items():
-        if abs(level - held) > powerup.FILTER_TOLERANCE / 2:
-            raise MeasurementError(f"{where} is {level:.4f} V, not held at {held:.4f} V")
+        if abs(level - held_level) > powerup.FILTER_TOLERANCE / 2:
+            raise MeasurementError(f"{where} is {level:.4f} V, not held at {held_level:.4f} V")
 
     program = model.compile_model(workdir)
     first, reference = [], []
     for seed in SEEDS:
         pulses = protocol.frame_pulses(CURRENT, seed)
         injected = protocol.frame_injected(pulses)
-        counted, _ = model.frame(unsettled, pulses, workdir, program, calibration=behaviour)
+        counted, _ = model.frame(block_held, pulses, workdir, program,
+                                 calibration=block_settled)
         first.append(error_pct(counted, injected))
-        counted, _ = model.frame(behaviour, pulses, workdir, program)
+        counted, _ = model.frame(block_settled, pulses, workdir, program)
         reference.append(error_pct(counted, injected))
 
-    package, gain, shift = powerup.calibration_shift(settled, early)
+    package, gain, shift = powerup.calibration_shift(calibration_settled, calibration_held)
     return {
         "filter_settled_v": levels["filter"],
-        "filter_held_v": held,
+        "filter_held_v": held_level,
         **ends,
         "frame_error_pct": worst(abs(error) for error in first),
         "settled_frame_error_pct": worst(abs(error) for error in reference),
         "frame_shift_pct": worst(abs(a - b) for a, b in zip(first, reference)),
-        "held_package_shift_pct": 100 * (unsettled["package"] / behaviour["package"] - 1),
-        "held_gain_shift_pct": 100 * (unsettled["gain"] / behaviour["gain"] - 1),
+        "held_package_shift_pct": 100 * (block_held["package"] / block_settled["package"] - 1),
+        "held_gain_shift_pct": 100 * (block_held["gain"] / block_settled["gain"] - 1),
         "calibration_package_shift_pct": package,
         "calibration_gain_shift_pct": gain,
         "calibration_shift_pct": shift,

@@ -222,6 +222,18 @@ Operating conditions
      - 50 ns reset, baseline sample 100 ns after release, 5 us, end sample
    * - rated input
      - 0.02 uA to 0.2 uA mean, Poisson
+   * - power-up
+     - wait 5 ms after vdda, vddd and iref are up before calibrating or starting a frame; the
+       CSA's bias filter is slowest at ss, -20 C and 1.62 V
+
+The CSA's amplifier takes its mirror gates from the bias block through a low-pass filter, a
+15 um PMOS with its gate on vssa into a 10 um x 10 um PMOS capacitor on vdda, which keeps the
+bias block's noise out of the CSA. As the supply comes up, the capacitor lifts the filtered
+node towards vdda, and the node settles to the bias diode's voltage through the PMOS alone.
+At zero drop the PMOS is 0.94 MOhm at ff_hot and 70 C and 2.1 GOhm at ss_cold and -20 C,
+where its gate-source voltage is near its threshold and it is nearly off. Until the node has
+settled, the amplifier's tail current is short. The wait covers the slowest mismatch sample
+of that corner about twice over (see Results).
 
 Results
 -------
@@ -299,6 +311,27 @@ is given, with where it falls.
      - 200 uW
      - 182.3 uW (167.0 uW analog, 5.6 uW logic, 9.7 uW clock)
      - power, tt, 1.8 V, 27 C, every logic cell in transistors
+     - extracted
+   * - power-up wait: CSA bias filter within 5 mV, CSA output in reset within 1 mV, pump
+       reference within 0.1 mV, from the end of the supply ramp (project rows)
+     - 5 ms
+     - 2.04 ms (ss_cold, -20 C); 1.37 ms to 2.40 ms over 10 mismatch samples at ss_cold;
+       at most 23 us at every other corner and temperature (ss_cold, 70 C)
+     - powerup, supplies, references and iref ramped from zero in 10 ns and in 10 us, every
+       corner at -20 C and 70 C; 10 mismatch samples at ss_cold
+     - extracted
+   * - first frames after the wait: ten 5 us frames at 0.2 uA with the bias filter 5 mV
+       short, counted with the settled gain and package (project row)
+     - 2%
+     - 0.74% worst, against 0.74% with the filter settled; the held filter moves the package
+       by -0.024% and the gain by -0.003%
+     - powerup_check, ss_cold
+     - model, its parameters from block runs on the extracted analog level
+   * - calibration taken at the end of the wait, against the same calibration settled
+       (project row)
+     - 0.1%
+     - package -0.021%, gain -0.003%
+     - powerup_check, ss_cold
      - extracted
    * - CSA loop phase margin
      - 60 deg

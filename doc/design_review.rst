@@ -385,6 +385,12 @@ column, with every analog leaf extracted unless it says schematic.
        clock gate only while the first stage holds a high comparator or a pump is in
        progress. The first stage keeps the free clock, because its input is asynchronous.
      - channel_power (clock_power_uw); tests/rtl/pump_ctrl_tb.sv.
+   * - R41
+     - No bench powered up; at ss_cold the CSA's filtered bias settles in 2 ms, and the
+       datasheet named no wait.
+     - moderate
+     - The datasheet gives a 5 ms wait.
+     - powerup_wait, powerup_wait_mismatch, powerup_frame, powerup_calibration.
 
 Crossed corners
 ---------------
@@ -607,14 +613,13 @@ Departures from the plan
 CPU time
 --------
 
-The whole `.ci/run` on a clean clone with an empty HOME took 121.7 CPU minutes (user and
-sys, which it prints at its end) and 19.7 minutes on this 8-core machine, with every analog
-leaf extracted, the model and the logic bench in the frames, and the flow. Every bench ran
-while signoff kept every core busy, and the command benches print the CPU seconds of their
-ngspice runs (cpu_s). The wall time of the longest run of each bench is given against half
-of its time-out. The time-outs were then 15 minutes for the frame bench and 8 for the flow;
-the frame bench's is now 20 minutes. The run was not repeated on two cores, where the same
-arithmetic is about 61 minutes of wall time.
+The last `.ci/run` on a clean clone with an empty HOME (commit d3b49fd) took 200.8 CPU
+minutes (user and sys, which it prints at its end) and 33 minutes on this 8-core machine,
+with every analog leaf extracted, the model and the logic bench in the frames, and the flow.
+That is over the 150-minute budget. Every bench ran while signoff kept every core busy, and
+the command benches print the CPU seconds of their simulations (cpu_s). The wall time of the
+longest run of each bench is given against half of its time-out, and four benches ran longer
+than that: the frame, pump_cycle, the flow and the logic bench.
 
 .. list-table::
    :header-rows: 1
@@ -626,57 +631,67 @@ arithmetic is about 61 minutes of wall time.
      - longest wall time, half of the time-out
    * - frame (13 frames with the model's block run)
      - 13
-     - 187 (tt, 0.02 uA) to 461 (tt, 0.6 uA)
-     - 65.7
-     - 463 s, 600 s
+     - 366 (tt, 0.02 uA) to 692 (ss_cold, 0.6 uA)
+     - 111.8
+     - 774 s, 600 s
    * - ten_packages (chip reference, pixel calibration, count)
      - 10
-     - 79 to 106
-     - 15.0
-     - 107 s, 300 s
+     - 143 to 150
+     - 24.6
+     - 168 s, 300 s
    * - pump_cycle (levels deck and ten injections)
      - 2
-     - 182 and 189
-     - 6.2
-     - 196 s, 300 s
-   * - power, every logic cell in transistors
-     - 1
-     - 287
-     - 4.8
-     - 297 s, 900 s
+     - 245 and 262
+     - 8.5
+     - 355 s, 300 s
    * - package (three corners, 30 samples at tt, 10 at ss_cold and ff_hot)
      - 53
-     - 3 to 6
-     - 3.9
-     - 6 s, 900 s
+     - 7 to 9
+     - 6.9
+     - 14 s, 900 s
+   * - power, every logic cell in transistors
+     - 1
+     - 352
+     - 5.9
+     - 450 s, 900 s
    * - flow (synthesis to routing and two slack runs)
      - 1
-     - 224
-     - 3.7
-     - 186 s, 240 s
+     - 328
+     - 5.5
+     - 344 s, 240 s
    * - late_burst
      - 3
-     - 67 to 75
-     - 3.5
-     - 80 s, 150 s
+     - 90 to 96
+     - 4.6
+     - 101 s, 150 s
+   * - powerup (6 corner and temperature runs, 10 samples at ss_cold)
+     - 16
+     - 11 to 14
+     - 3.4
+     - 15 s, 900 s
+   * - powerup_check (two calibrations, two block runs, 20 model frames)
+     - 1
+     - 96
+     - 1.6
+     - 74 s, 900 s
    * - logic bench (Icarus)
      - 1
      - not printed
-     - about 1.1
-     - 67 s, 90 s
-   * - noise, csa_tb, csa_loop, refbuf_loop, supply_gain, level_tb (plain decks)
-     - 9, 6, 6, 6, 6, 39
-     - not printed
-     - about 6
-     - 23 s, 900 s
-   * - the eight drawn-block configurations, faults included, and `make test`
-     - 8
-     - 20 to 150
-     - about 12
+     - in the rest
+     - 116 s, 90 s
+   * - the rest: noise, csa_tb, csa_loop, refbuf_loop, supply_gain and level_tb (plain
+       decks, 72 runs), the logic bench, the eight drawn-block configurations with their
+       faults, and `make test`
      -
+     - not printed
+     - 28.2
+     - 59 s (csa_tb), 900 s
 
-The frames are 66 of the 122 CPU minutes. In a run before the channel benches took the
-extracted blocks with their parallel units merged, they took 92 CPU minutes and the whole
-run 166.0. The run between, with the planted C_X fault still uncaught, took 130.9 CPU
-minutes, and its longest frame 402 s of wall time. A last run of the same design with the
-frame bench's 20 minutes took 134.7 CPU minutes and its longest frame 474 s.
+The benches other than the power-up pair ran the same decks as in the two clean-clone runs
+before them, which took 121.7 and 134.7 CPU minutes on this machine, with the frames at
+187 s to 461 s of CPU a run. Here every one of those benches took 23% to 96% more CPU per
+run; their decks are unchanged, so the rise comes from the machine under load. The power-up
+pair adds 5.0 CPU minutes. A run of commit c920037 on the same day, with the power-up
+check's frame still on transistors (316 CPU s), took 170.7 CPU minutes. The frames are 112
+of the 201 minutes, and in each frame the kit-cell sequencer is about 240 of the 350
+simulated transistors. The run was not repeated on two cores.

@@ -121,9 +121,11 @@ Noise over the limit with the channel's bias and reference
    noise deck. Weighted for the two samples, the input pair gave 28% of the noise power,
    the folding sinks with their resistors 28%, the vref source 13% and the bias block's
    mirror 12%. vref is now decoupled on the pixel by two 18 um x 18 um PMOS capacitors
-   (about 5 pF), the mirror gates inside the amplifier are filtered by a 15 um always-on
-   PMOS (1 MOhm to 30 MOhm over the corners) and a 10 um x 10 um PMOS capacitor, and the
-   cascode bias line has its own 6 um x 6 um capacitor. With the first-cut core that gave
+   (about 5 pF), the mirror gates inside the amplifier are filtered by a 15 um PMOS with its
+   gate on vssa and a 10 um x 10 um PMOS capacitor, and the cascode bias line has its own
+   6 um x 6 um capacitor. At zero drop the filter PMOS is 0.94 MOhm at ff_hot and 70 C and
+   2.1 GOhm at ss_cold and -20 C, where it is nearly off (powerup bench, extracted), so
+   the filter also sets the wait after power-up. With the first-cut core that gave
    0.102 fC at ss and 70 C. The core changes of the settling entry (smaller input pair,
    more current, a larger load) bring the worst to 0.0937 fC (noise, ss_cold at 70 C, drawn
    CSA, with the estimated wiring of the drawn nets taken out of the bench), against the

@@ -137,7 +137,8 @@ C {lab_pin.sym} -20 720 0 0 {name=l82 lab=vssa}
 C {lab_pin.sym} 20 690 0 1 {name=l83 lab=bias_filtered}
 C {lab_pin.sym} 20 750 0 1 {name=l84 lab=ibias}
 C {lab_pin.sym} 20 720 0 1 {name=l85 lab=vdda}
-T {about 1 to 30 MOhm, long and always on} -40 780 0 0 0.2 0.2 {}
+T {0.94 MOhm (ff, 70 C) to 2.1 GOhm (ss, -20 C) at zero drop} -40 780 0 0 0.2 0.2 {}
+T {nearly off at ss and -20 C: sets the power-up wait} -40 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 720 0 0 {name=M20 L=10 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 720 0 0 {name=l86 lab=bias_filtered}
 C {lab_pin.sym} 220 690 0 1 {name=l87 lab=vdda}

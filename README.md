@@ -65,6 +65,8 @@ figures with their sources, and the records on the model.
 | csa_noise | at most 0.1 fC | 0.091 fC worst (ff_hot); 0.085 fC at tt, 0.079 fC at ss_cold | noise with 20 nV/√Hz on vdda and vddd, every corner |
 | csa_noise_temperature (project) | at most 0.1 fC | 0.094 fC worst (ss_cold at 70 C) | noise, every corner at -20 C and 70 C |
 | supply_gain_vdda, _vddd, _vssd (project) | at most 0.25 V/V | vdda 0.18 V/V worst (ff_hot, 70 C), vddd 1.2e-8 V/V, vssd 1.7e-5 V/V | supply_gain, every corner at -20 C and 70 C |
+| powerup_wait, powerup_wait_mismatch (project) | at most 5 ms | 2.04 ms (ss_cold, -20 C); 1.37 ms to 2.40 ms over 10 mismatch samples; at most 23 us elsewhere | powerup, supplies ramped from zero in 10 ns and 10 us, every corner at -20 C and 70 C; 10 samples at ss_cold |
+| powerup_frame, powerup_calibration (project) | at most 2%; at most 0.1% | 0.74% (model frames, 0.2 uA); 0.021% | powerup_check, ss_cold, bias filter held 5 mV short |
 | pump_cycle | at most 80 ns (stretch 65 ns) | 66.1 ns at 70 C, 63.6 ns at -20 C, stretch missed | pump_cycle, ss_cold at -20 C and 70 C |
 | pump_cycle_input (project) | at most 15 ns | 1.9 ns | pump_cycle, ss_cold |
 | channel_power | at most 200 uW | 182.3 uW (167.0 uW analog, 5.6 uW logic, 9.7 uW clock) | power, tt, every logic cell in transistors, clock counted |
@@ -111,9 +113,11 @@ reference diode with their drain open in the layout, which LVS catches.
 signoff/tulpix.toml draws C_X at 2.6 um, which takes the package (a parameter of the model)
 to about 3 fC and is caught by package_nominal, and loads the sequencer's count with 1
 instead of 2 after a pump, which the logic bench catches as pumps 40 ns apart. The whole
-`.ci/run` took 121.7 CPU minutes (19.7 minutes on eight cores), of which the 13
-frames took 66. signoff/pending lists the parts of release 2 that are not built
-yet (the residual ADC and continuous frames).
+`.ci/run` took 200.8 CPU minutes (33 minutes on eight cores), of which the 13 frames took
+112. That is over the 150-minute budget, and the frame, pump_cycle, flow and logic benches
+ran longer than half of their time-outs under that load (doc/design_review.rst, CPU time).
+signoff/pending lists the parts of release 2 that are not built yet (the residual ADC and
+continuous frames).
 
 ## Blocks
 
@@ -189,9 +193,17 @@ always simulated as the kit's cell netlists. The power bench keeps every logic c
 transistors (build/synth/tulpix_logic.spice), so the counter's clock gates draw their share
 of the supply.
 
-Calibrations run at reltol 1e-4 with KLU and a 2 ns maximum step. The frame and the count of
-ten_packages need less than the package, and run at reltol 2e-4, which saves a fifth of
-their CPU time.
+Calibrations run at reltol 1e-4 with KLU and a 2 ns maximum step. The frame, the late burst
+and the count of ten_packages need less than the package, and run at reltol 3e-4
+(tulpix/frame.py gives the comparison behind it); the pump cycle's count runs at 2e-4.
+
+The power-up bench (benches/powerup.py) ramps the supplies, the references, the test line
+and iref together from zero, with no initial condition, on the analog level with the CSA in
+reset and the pump held off, and prints the wait until the CSA's filtered bias, the CSA
+output and the pump reference have settled. benches/powerup_check.py holds the filtered
+bias 5 mV short of its operating point, as it may stand at the end of that wait, and runs
+the injector calibration and the model's block run with it: the calibration against the
+settled one, and ten model frames at 0.2 uA counted with the settled gain and package.
 
 ## Use
 
