@@ -694,4 +694,8 @@ run; their decks are unchanged, so the rise comes from the machine under load. T
 pair adds 5.0 CPU minutes. A run of commit c920037 on the same day, with the power-up
 check's frame still on transistors (316 CPU s), took 170.7 CPU minutes. The frames are 112
 of the 201 minutes, and in each frame the kit-cell sequencer is about 240 of the 350
-simulated transistors. The run was not repeated on two cores.
+simulated transistors. The clean-clone run of commit 7a90d7f, which changes only documents
+against d3b49fd and printed the same figures, took 204.5 CPU minutes and 36 minutes, with
+its longest frame at 896 s of wall time, three quarters of the frame bench's time-out, the
+flow at 384 s, pump_cycle at 356 s and the logic bench at 107 s. The run was not repeated
+on two cores.
