@@ -142,3 +142,28 @@ def test_calibration_shift_has_the_sign_of_the_change():
     assert package > 0 and gain == 0.0
     package, _, _ = powerup.calibration_shift(result(0.0700, 0.0396), result(0.0700, 0.0400))
     assert package < 0
+
+
+def test_ramped_sources_start_from_zero_and_keep_the_rest():
+    text = ("vdda_source vdda_s 0 {vdd}\nrdda vdda_s vdda 5\niref_source vdda iref 5u\n"
+            "rref_source vdda iref 100meg\n* a comment\n")
+    assert powerup.ramped(text, 10e-9) == [
+        "vdda_source vdda_s 0 pwl(0 0 1.0000e-08 {vdd})", "rdda vdda_s vdda 5",
+        "iref_source vdda iref pwl(0 0 1.0000e-08 5u)", "rref_source vdda iref 100meg",
+        "* a comment"]
+
+
+def test_ramped_leaves_a_shaped_source_alone_and_refuses_a_file_without_sources():
+    assert powerup.ramped("vclk_source clk_s 0 pulse(0 1 1n)\nvref_source vref_s 0 0.6\n",
+                          1e-9)[0] == "vclk_source clk_s 0 pulse(0 1 1n)"
+    with pytest.raises(MeasurementError):
+        powerup.ramped("rdda vdda_s vdda 5\ncsensor in 0 200f\n", 10e-9)
+
+
+def test_supplies_ramp_every_source_of_the_channel_benches():
+    lines = powerup.supplies(10e-9)
+    sources = [line for line in lines
+               if line and line[0] in "vi" and line.split()[0].endswith("_source")]
+    assert len(sources) == 9
+    assert all("pwl(0 0 1.0000e-08" in line for line in sources)
+    assert "rrst vddd rst 1k" in lines and "rdda vdda_s vdda 5" in lines

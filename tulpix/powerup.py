@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench
+from . import bench, protocol
 from .measure import MeasurementError, load_wrdata, worst
 
 # the CSA's filtered mirror gate, as the schematic and the extracted netlist name it
@@ -28,39 +28,37 @@ FILTER_NET = {"schematic": "xanalog.xcsa.x1.bias_filtered",
 TOLERANCES = {"filter": 5e-3, "out": 1e-3, "vp": 0.1e-3}
 FILTER_TOLERANCE = TOLERANCES["filter"]
 
-# references and their levels, each through 10 kOhm and 1 pF as in the channel benches
-REFERENCES = {"vref": 0.6, "vth": 0.7, "vtop": 1.025, "vp_in": 1.3}
-IREF = 5e-6
+# a source of the bench files: name, positive node, negative node, one level
+SOURCE = re.compile(r"^([vi]\w*_source)\s+(\S+)\s+(\S+)\s+([^\s()]+)$", re.IGNORECASE)
 
 
-def source(name, node, level, ramp):
-    """A source of `level`, or with `ramp` a ramp from zero to `level` over `ramp` seconds."""
-    value = f"pwl(0 0 {ramp:.4e} {level})" if ramp else f"dc {level}"
-    return f"{name} {node} 0 {value}"
+def ramped(text, ramp):
+    """The sources of a bench file ramped from zero to their levels over `ramp` seconds."""
+    lines, found = [], 0
+    for line in text.splitlines():
+        match = SOURCE.match(line.strip())
+        if match:
+            name, positive, negative, level = match.groups()
+            line = f"{name} {positive} {negative} pwl(0 0 {ramp:.4e} {level})"
+            found += 1
+        lines.append(line)
+    if not found:
+        raise MeasurementError("the bench file holds no source to ramp")
+    return lines
 
 
 def supplies(ramp=None):
-    """Supplies, references, test line, bias current and reset of the power-up deck."""
-    lines = [
-        "* supplies through the grid, references through their source impedances",
-        source("vdda_source", "vdda_s", "{vdd}", ramp), "rdda vdda_s vdda 5",
-        "vssa_source vssa 0 0",
-        source("vddd_source", "vddd_s", "{vdd}", ramp), "rddd vddd_s vddd 5",
-        "rssd vssd vssa 1",
-    ]
-    for name, level in REFERENCES.items():
-        lines += [source(f"{name}_source", f"{name}_s", level, ramp),
-                  f"r{name} {name}_s {name} 10k", f"c{name} {name} 0 1p"]
-    current = f"pwl(0 0 {ramp:.4e} {IREF})" if ramp else f"dc {IREF}"
-    lines += [
-        source("vtest_source", "test_s", bench.TEST_REST, ramp), "rtest test_s test 1k",
-        f"iref_source vdda iref {current}", "rref_source vdda iref 100meg", "cref iref 0 1p",
-        "* the CSA held in reset and the pump off, both from the logic supply",
-        "rrst vddd rst 1k", "rpump_b vddd pump_b 1k",
-        "* sensor with its leakage",
-        "csensor in 0 200f", "cbump in 0 250f", "ileak in 0 1n",
-    ]
-    return lines
+    """The channel benches' supplies, references and sensor, the test line at rest, and the
+    CSA held in reset and the pump off from the logic supply; with `ramp`, every source ramps
+    up from zero together."""
+    text = "\n".join([
+        (bench.ROOT / "benches/channel_supplies.spice").read_text(),
+        bench.test_line(),
+        "rrst vddd rst 1k",
+        "rpump_b vddd pump_b 1k",
+        f"ileak in 0 {protocol.LEAKAGE:.6e}",
+    ])
+    return ramped(text, ramp) if ramp else text.splitlines()
 
 
 def filter_net(netlist_text):
