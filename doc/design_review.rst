@@ -697,5 +697,6 @@ of the 201 minutes, and in each frame the kit-cell sequencer is about 240 of the
 simulated transistors. The clean-clone run of commit 7a90d7f, which changes only documents
 against d3b49fd and printed the same figures, took 204.5 CPU minutes and 36 minutes, with
 its longest frame at 896 s of wall time, three quarters of the frame bench's time-out, the
-flow at 384 s, pump_cycle at 356 s and the logic bench at 107 s. The run was not repeated
-on two cores.
+flow at 384 s, pump_cycle at 356 s and the logic bench at 107 s. The budget stands unmet
+in signoff/pending (ci_cpu_budget), with the attempts in doc/failures.rst. The run was not
+repeated on two cores.

@@ -603,3 +603,19 @@ Flow over half of its time-out
    Under CI's own load the flow bench took 195 s and 214 s of wall time in two runs, over
    half of its 5-minute time-out. The stock flow's run time is not the project's to cut, so
    its time-out is 8 minutes.
+
+CPU over its budget on a loaded machine
+   With the power-up benches added, three clean-clone runs of `.ci/run` took 170.7, 200.8
+   and 204.5 CPU minutes (commits c920037, d3b49fd and 7a90d7f), against the budget of 150,
+   and in the last one the frame (896 s), flow (384 s), pump_cycle (356 s) and logic bench
+   (107 s) ran past half of their time-outs. The same decks had taken 121.7 and 134.7 CPU
+   minutes in the two clean-clone runs before them; every unchanged bench took 23% to 96%
+   more CPU a run, so the machine under load is slower than it was. Tried: the power-up
+   check's 0.2 uA frame moved from transistors (316 CPU s in the run of c920037) to ten
+   model frames from a block run (96 CPU s in the run of d3b49fd). Tried on a hand-edited
+   copy of the tt 0.02 uA frame deck and dropped: the clock through XSPICE filesource and a
+   smooth tanh clock, neither with breakpoints, each took far fewer time points but changed
+   the latched count and the end residual. Not met: the frames are 112 of the minutes, and
+   the kit-cell sequencer is about 240 of the channel's 350 simulated transistors, so a
+   cheaper channel deck needs a change of how the benches simulate the sequencer. The item
+   stands in signoff/pending as ci_cpu_budget.

@@ -117,7 +117,7 @@ instead of 2 after a pump, which the logic bench catches as pumps 40 ns apart. T
 112. That is over the 150-minute budget, and the frame, pump_cycle, flow and logic benches
 ran longer than half of their time-outs under that load (doc/design_review.rst, CPU time).
 signoff/pending lists the parts of release 2 that are not built yet (the residual ADC and
-continuous frames).
+continuous frames) and the CPU budget (ci_cpu_budget).
 
 ## Blocks
 
